@@ -1,0 +1,34 @@
+thalpix noise: ENC from .noise at the shaper output over the charge gain
+.include fixture.spice
+Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
++ code0 code1 code2 code3 code4 code5
++ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
++ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+
+
+* The pulse sets the charge gain. The threshold sits above it, so nothing fires.
+.param q_hit=384a t_hit=0.3u vth_above=0.5 adaptive=0
+Ihit 0 in pulse(0 {q_hit/5n} {t_hit} 1n 1n 4n 1 1) ac 1
+
+Vrst rst 0 0
+Vinj inj 0 0
+
+.ic v(xch.xcore.xcontrol.q)=0
+
+.control
+save v(sh)
+tran 0.2n 0.6u 0 1n
+meas tran rest find v(sh) at=0.29u
+meas tran peak max v(sh) from=0.3u to=0.5u
+let gain_uv_per_e = 1e6 * (peak - rest) / 2400
+let gain_v_per_e = (peak - rest) / 2400
+
+* white and 1/f noise of every device, integrated from 1 kHz to 1 GHz
+noise v(sh) Ihit dec 20 1k 1g
+setplot noise2
+let noise_mv = 1000 * onoise_total
+let enc_e = onoise_total / tran1.gain_v_per_e
+let gain_uv_per_e = 1e6 * tran1.gain_v_per_e
+print gain_uv_per_e noise_mv enc_e
+rusage totalcputime
+.endc

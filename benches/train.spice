@@ -1,0 +1,81 @@
+thalpix train: 20 pulses of 2400 e at 250 ns after 20 pulses just under threshold
+.include fixture.spice
+Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
++ code0 code1 code2 code3 code4 code5
++ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
++ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+
+.include counter.spice
+
+* One isolated 2400 e pulse at 0.3 us sets the threshold at half its peak. Then come 20
+* pulses at 0.9 of that threshold (1080 e) and, once the Krummenacher has brought amp back
+* from that flood (about 2.5 us to 1 %), the counted train.
+.param q_hit=384a q_sub={0.9*192a} t_iso=0.3u t_sub=1u t_train=9u spacing=250n t_count=0.9u
+Iiso 0 in pulse(0 {q_hit/5n} {t_iso} 1n 1n 4n 1 1)
+Isub 0 in pulse(0 {q_sub/5n} {t_sub} 1n 1n 4n {spacing} 20)
+Itrain 0 in pulse(0 {q_hit/5n} {t_train} 1n 1n 4n {spacing} 20)
+
+Vrst rst 0 0
+Vinj inj 0 0
+
+* A failed operating point would leave the fire latch half set, so it starts cleared.
+.ic v(xch.xcore.xcontrol.q)=0
+
+.control
+save v(in) v(amp) v(sh) v(hit) v(fired) v(dis_ctl) v(vth) v(base) v(peak) v(vdd)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
+tran 0.5n 14u 0 2n
+
+* isolated pulse
+meas tran rest find v(sh) at=0.28u
+meas tran amp_rest find v(amp) at=0.28u
+meas tran iso_peak max v(sh) from=0.3u to=0.5u
+let iso_amplitude = iso_peak - rest
+meas tran vth_train find v(vth) at=8.9u
+let threshold_mv = 1000 * (vth_train - rest)
+
+* sub-threshold pulses
+meas tran amp_low min v(amp) from=1u to=6u
+let amp_low_mv = 1000 * (amp_low - amp_rest)
+
+* counted train
+let start = 9u
+let peak_dev_pct = 0
+let residue_mv = 0
+let k = 0
+while k lt 20
+  let t0 = start + k * 250n
+  let t1 = t0 + 200n
+  let tb = t0 - 1n
+  meas tran train_peak max v(sh) from=$&t0 to=$&t1
+  meas tran before find v(amp) at=$&tb
+  let deviation = 100 * abs(train_peak - rest - iso_amplitude) / iso_amplitude
+  let residue = 1000 * abs(before - amp_rest)
+  if deviation gt peak_dev_pct
+    let peak_dev_pct = deviation
+  end
+  if residue gt residue_mv
+    let residue_mv = residue
+  end
+  let k = k + 1
+end
+
+* counter
+let supply = v(vdd)[length(v(vdd)) - 1]
+let count = 0
+let unknown_bits = 0
+let weight = 1
+foreach bit count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
+  let level = v($bit)[length(v($bit)) - 1] / supply
+  let count = count + weight * (level gt 0.75)
+  let unknown_bits = unknown_bits + (abs(level - 0.5) lt 0.25)
+  let weight = 2 * weight
+end
+meas tran early_bit0 find v(count0) at=8n
+let cosim_alive = abs(early_bit0 / supply - 0.5) lt 0.25
+
+print count unknown_bits cosim_alive peak_dev_pct iso_amplitude threshold_mv residue_mv amp_low_mv
+wrdata hit.txt v(hit)
+wrdata train.txt v(sh) v(hit) v(fired) v(amp)
+rusage totalcputime
+.endc

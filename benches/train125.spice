@@ -1,0 +1,41 @@
+thalpix train125: 20 pulses of 2400 e at 125 ns
+.include fixture.spice
+Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
++ code0 code1 code2 code3 code4 code5
++ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
++ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+
+.include counter.spice
+
+* One isolated 2400 e pulse at 0.3 us sets the threshold at half its peak.
+.param q_hit=384a t_iso=0.3u t_train=1.2u spacing=125n t_count=0.9u
+Iiso 0 in pulse(0 {q_hit/5n} {t_iso} 1n 1n 4n 1 1)
+Itrain 0 in pulse(0 {q_hit/5n} {t_train} 1n 1n 4n {spacing} 20)
+
+Vrst rst 0 0
+Vinj inj 0 0
+
+* A failed operating point would leave the fire latch half set, so it starts cleared.
+.ic v(xch.xcore.xcontrol.q)=0
+
+.control
+save v(sh) v(hit) v(fired) v(vdd)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
+tran 0.5n 4u 0 2n
+
+let supply = v(vdd)[length(v(vdd)) - 1]
+let count = 0
+let unknown_bits = 0
+let weight = 1
+foreach bit count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
+  let level = v($bit)[length(v($bit)) - 1] / supply
+  let count = count + weight * (level gt 0.75)
+  let unknown_bits = unknown_bits + (abs(level - 0.5) lt 0.25)
+  let weight = 2 * weight
+end
+meas tran early_bit0 find v(count0) at=8n
+let cosim_alive = abs(early_bit0 / supply - 0.5) lt 0.25
+
+print count unknown_bits cosim_alive
+rusage totalcputime
+.endc

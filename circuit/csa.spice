@@ -1,0 +1,23 @@
+* thalpix charge amplifier and output follower
+
+.subckt csa in amp out vb_load vb_casp vb_casn vb_fol vdd vss
+
+* input branch
+* gm/ID 20, L 0.5u: gm 237 uS at 11.6 uA with Cgs well under the sensor capacitance
+XMin x in vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* gm/ID 15, L 0.5u: two fingers to keep the drain capacitance on amp small
+XMcasn amp vb_casn x vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* load
+* gm/ID 11, L 0.5u: two fingers, same reason
+XMcasp amp vb_casp y vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* gm/ID 9.5, L 1u: strong enough inversion that its noise stays under half the input device's
+XMload y vb_load vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* follower
+* gm/ID 26, L 0.25u: weak inversion for a small drop from amp to out
+XMfol vdd amp out vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gm/ID 16, L 1u: 1.45 uA
+XMsink out vb_fol vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends csa

@@ -1,0 +1,90 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PROBE = ROOT / "benches" / "cosim_probe.spice"
+PROBE_VVP = "/work/main/build/cosim/thalpix_cosim.vvp"
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+def build_cosim(folder):
+    folder = Path(folder).resolve()
+    tool("make")
+    tool("iverilog")
+    done = subprocess.run(["make", "-C", str(ROOT), "cosim", f"BUILD={folder}"], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    vvp = folder / "cosim" / "thalpix_cosim.vvp"
+    assert vvp.is_file()
+    return vvp
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.M) if _number(value)}
+
+
+def _number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def run_probe(folder, rst_line=None, vvp=None):
+    deck = PROBE.read_text()
+    assert PROBE_VVP in deck
+    deck = deck.replace(PROBE_VVP, str(vvp or build_cosim(folder)))
+    if rst_line:
+        deck, found = re.subn(r"^Vrst .*$", rst_line, deck, flags=re.M)
+        assert found == 1
+    (folder / "probe.spice").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    tool("ngspice")
+    done = subprocess.run(["ngspice", "-b", "probe.spice"], cwd=folder, capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    assert not re.search(r"^\s*(error|fatal)", text, re.I | re.M), text
+    return figures(text), text
+
+
+def test_counter_testbench(tmp_path):
+    tool("iverilog")
+    tool("vvp")
+    binary = tmp_path / "counter_tb.vvp"
+    sources = [ROOT / "verif" / "counter_tb.sv", ROOT / "rtl" / "thalpix_logic.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *map(str, sources)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert "checks" in result and "failures" in result, done.stdout
+    assert result["checks"] > 0
+    assert "FAIL" not in done.stdout and result["failures"] == 0, done.stdout
+
+
+def test_probe_counts_twenty_hits(tmp_path):
+    result, text = run_probe(tmp_path)
+    assert "mismatched XSPICE/co-simulator" not in text
+    assert result.get("cosim_alive") == 1
+    assert result.get("count") == 20
+    assert result.get("unknown_bits") == 0
+
+
+def test_probe_sees_unknown_bits_without_reset(tmp_path):
+    result, _ = run_probe(tmp_path, rst_line="Vrst rst_n 0 {vdd}")
+    assert result.get("cosim_alive") == 1
+    assert result.get("unknown_bits") == 12
+
+
+def test_probe_sees_missing_vvp(tmp_path):
+    result, text = run_probe(tmp_path, vvp=tmp_path / "missing.vvp")
+    assert "Unable to open input file" in text
+    assert result.get("cosim_alive") == 0
