@@ -15,7 +15,7 @@ Vshaper shaper_fb sh dc 0 ac 0
 Ishaper 0 shaper_fb dc 0 ac 0
 
 * The discharge is held through dis, and the threshold sits out of reach.
-.param vth_above=0.5 adaptive=0
+.param vth_above=0.3 adaptive=0
 Vdis dis 0 0
 Vrst rst 0 0
 Vinj inj 0 0

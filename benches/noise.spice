@@ -7,7 +7,7 @@ Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
 
 
 * The pulse sets the charge gain. The threshold sits above it, so nothing fires.
-.param q_hit=384a t_hit=0.3u vth_above=0.5 adaptive=0
+.param q_hit=384a t_hit=0.3u vth_above=0.3 adaptive=0
 Ihit 0 in pulse(0 {q_hit/5n} {t_hit} 1n 1n 4n 1 1) ac 1
 
 Vrst rst 0 0
@@ -24,6 +24,7 @@ let gain_uv_per_e = 1e6 * (peak - rest) / 2400
 let gain_v_per_e = (peak - rest) / 2400
 
 * white and 1/f noise of every device, integrated from 1 kHz to 1 GHz
+save all
 noise v(sh) Ihit dec 20 1k 1g
 setplot noise2
 let noise_mv = 1000 * onoise_total
