@@ -1,14 +1,17 @@
-# thalpix build and tests
+# thalpix build, main job and tests
 
-PYTHON ?= python3
-BUILD  ?= build
+PYTHON  ?= python3
+BUILD   ?= build
+SIGNOFF ?= signoff
 
-RTL   := rtl/thalpix_cosim.sv rtl/thalpix_logic.sv
-COSIM := $(BUILD)/cosim/thalpix_cosim.vvp
+RTL     := rtl/thalpix_cosim.sv rtl/thalpix_logic.sv
+COSIM   := $(BUILD)/cosim/thalpix_cosim.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TRAIN   := $(BUILD)/signoff/thalpix.sim.train/spec/train/tt
 
-.PHONY: all cosim tables test check
+.PHONY: all cosim tables train test check
 
-all: cosim tables
+all: cosim
 
 cosim: $(COSIM)
 
@@ -19,7 +22,13 @@ $(COSIM): $(RTL)
 tables:
 	$(PYTHON) sizing/gmid.py
 
+# main job: the 20-pulse train at tt, its count and a plot
+train: cosim
+	$(SIGNOFF) sim signoff/thalpix.toml train --corner tt
+	$(PYTHON) benches/plot_train.py $(TRAIN)/train.txt doc/plots/train_tt.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: cosim test
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

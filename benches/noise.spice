@@ -6,8 +6,9 @@ Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
 + vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
 
 
-* The pulse sets the charge gain. The threshold sits above it, so nothing fires.
-.param q_hit=384a t_hit=0.3u vth_above=0.3 adaptive=0
+* The pulse sets the charge gain. It fires the discriminator, and the discharge comes after the
+* peak. The threshold stays 72 mV above the rest level, so the operating point has hit low.
+.param q_hit=384a t_hit=0.3u adaptive=0
 Ihit 0 in pulse(0 {q_hit/5n} {t_hit} 1n 1n 4n 1 1) ac 1
 
 Vrst rst 0 0

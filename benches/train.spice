@@ -76,6 +76,8 @@ let cosim_alive = abs(early_bit0 / supply - 0.5) lt 0.25
 
 print count unknown_bits cosim_alive peak_dev_pct iso_amplitude threshold_mv residue_mv amp_low_mv
 wrdata hit.txt v(hit)
-wrdata train.txt v(sh) v(hit) v(fired) v(amp)
+let counter = (v(count0) + 2*v(count1) + 4*v(count2) + 8*v(count3) + 16*v(count4) + 32*v(count5) + 64*v(count6)
++ + 128*v(count7) + 256*v(count8) + 512*v(count9) + 1024*v(count10) + 2048*v(count11)) / supply
+wrdata train.txt v(sh) v(hit) v(fired) counter
 rusage totalcputime
 .endc

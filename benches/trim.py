@@ -19,7 +19,8 @@ THRESHOLD_ABOVE = 0.072
 TARGET_E = 1200
 CHARGE_E = 2400
 
-# The gain pulse comes first with the threshold out of reach. Then each scanned code gets a
+# The gain pulse comes first with the threshold out of reach. Then rst holds the fire latch clear,
+# so a trip starts no discharge and the shaper stays at rest. Each scanned code gets a
 # segment: the code is set and vth jumps above the rest level, and after 0.2 us vth falls at
 # 60 mV/us through the window until hit rises. The discriminator's 10 ns delay lags the trip
 # by about 0.6 mV, nearly the same for every sample.
@@ -46,8 +47,9 @@ def deck(codes, supply):
     bits = {bit: [(0, supply if MID_CODE >> bit & 1 else 0)] for bit in range(6)}
     measures = []
     for index, (code, start) in enumerate(segments(codes)):
-        # The code moves first and vth 50 ns later, with 5 ns edges, to spare the time step.
-        vth += [(start + 50e-9, vth[-1][1]), (start + 55e-9, top), (start + SETTLE, top), (start + SETTLE + RAMP, bottom)]
+        # The code moves first and vth 50 ns later, with slow edges, to spare the time step when
+        # hit falls and the latch clears.
+        vth += [(start + 50e-9, vth[-1][1]), (start + 100e-9, top), (start + SETTLE, top), (start + SETTLE + RAMP, bottom)]
         for bit, points in bits.items():
             points += [(start, points[-1][1]), (start + 5e-9, supply if code >> bit & 1 else 0)]
         measures.append(f"meas tran trip_{index} find v(scan_vth) when v(hit)={supply / 2} rise=1 "
@@ -68,7 +70,7 @@ Rscan_vth scan_vth_source scan_vth 1k
 Cscan_vth scan_vth 0 10p
 {sources}
 Ihit 0 in pulse(0 {{384a/5n}} 50n 1n 1n 4n 1 1)
-Vrst rst 0 0
+Vrst rst 0 pwl(0 0 {GAIN_END - 50e-9:.6g} 0 {GAIN_END - 40e-9:.6g} {supply})
 Vinj inj 0 0
 .ic v(xch.xcore.xcontrol.q)=0
 .control
