@@ -1,5 +1,5 @@
 thalpix counter through d_cosim, 20 hit pulses
-* Run from build/logic after make cosim. Prints count, unknown_bits and cosim_alive.
+* Run from the project root after make cosim. Prints count, unknown_bits and cosim_alive.
 
 .param vdd=1.2
 
@@ -23,7 +23,7 @@ Ain [hit rst_n clk test_en start] [hit_d rst_n_d clk_d test_en_d start_d] to_dig
 Alogic [hit_d rst_n_d clk_d test_en_d start_d]
 + [count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d inj_d busy_d]
 + thalpix_logic
-.model thalpix_logic d_cosim simulation="ivlng" sim_args=["/work/main/build/cosim/thalpix_cosim.vvp"]
+.model thalpix_logic d_cosim simulation="ivlng" sim_args=["build/cosim/thalpix_cosim.vvp"]
 
 * digital to analog
 * An unknown bit comes out at vdd/2 so that unknown_bits can see it.

@@ -37,8 +37,7 @@ Vcode5 code5 0 {vdd}
 * sensor
 Csensor in 0 100f
 
-* The input's only DC paths are nA, so an operating point started from zero can stop with the
-* input still low and amp at the rail. These guesses start it near the settled levels.
+* operating point guesses near the settled levels, since the input's only DC paths carry nA
 .nodeset v(in)=0.3 v(amp)={vref_level}
 
 * threshold

@@ -29,8 +29,9 @@ First review
      - A 1 uA discharge tail made an underdamped second loop (27 to 39 degrees) that left
        about 1300 e of opposite charge on Cf.
      - blocker
-     - The follower takes the shaper's input off amp, the discharge tail is about 0.1 uA and
-       sized for 55 degrees, and the pulse lasts at least 6.6 tau_d.
+     - The follower takes the shaper's input off amp. The discharge pair has a 0.2 uA tail with a
+       fixed half-tail sink, which gives the transconductance of a 0.1 uA mirrored pair (1.5 uS,
+       tau_d about 5.5 ns). The pulse lasts about 42 ns, at least 6.6 tau_d.
      - loop bench (``discharge_pm``), train bench (amp residue before each hit), ``pileup``
    * - R3
      - R1 of the shaper loaded the one-branch CSA, so its in-band loop gain was only 2 to 4 and
@@ -43,7 +44,8 @@ First review
        discharge before the shaper peak.
      - major
      - The delay current comes from a V/R reference in rhigh and the delay is sized for 5 ns after
-       the peak at ss_cold. The shaper feedback resistor is a MOS transconductor.
+       the peak at ss_cold. A MOS transconductor for Rf2 proved linear over only about 70 mV, so
+       Rf2 is 1.17 MOhm of rhigh, with C1 and Cf2 doubled to keep the charge gain at 10.
      - pulse bench (discharge start minus peak time)
    * - R5
      - About 64 circuit runs at 5 CPU-minutes each did not fit the CI time.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PROBE = ROOT / "benches" / "cosim_probe.spice"
-PROBE_VVP = "/work/main/build/cosim/thalpix_cosim.vvp"
+PROBE_VVP = "build/cosim/thalpix_cosim.vvp"
 
 
 def tool(name):

@@ -33,3 +33,53 @@ by 0.4 V. A kick capacitor from dis now moves that node at both edges.
 
 **Start-up stalled by bias decoupling.** Decoupling the Krummenacher bias line with 10 pF at 20 nA took
 start-up past 100 us. The reference now runs at 200 nA with 1 pF.
+
+**Krummenacher sink railed amp under mismatch.** The half-tail sink was built from stacks of
+minimum-size devices (0.15/0.13 um), whose threshold spread moves a nA current by a factor of two or
+more. In 2 of 4 trim samples at tt the sink took more than the tail could give, and amp sat at the
+rail with no gain. The stacks now use 0.3/2 um devices, and all 30 samples keep a gain of 50 to
+60 uV/e.
+
+## Shaper and discriminator
+
+**MOS transconductor as Rf2.** A weak-inversion pair with a 30 nA tail is linear over only about
+70 mV, so a 2400 e pulse peaked at 212 mV 53 ns after the step with 15 to 25 % nonlinearity. Rf2 is
+now rhigh (four sections, 1.17 MOhm), and C1 and Cf2 are doubled to 162 and 16.6 fF. A high-pass
+at the input instead was linear but raised the shaper's own ENC from 28 to 55 e.
+
+**Shaper output mirror in triode.** The NMOS cascode line sat at 0.41 V. A narrower, longer periphery
+diode now gives 0.54 V.
+
+**Discriminator too slow or too offset.** A large second-stage PMOS on the mirror output put 44 fF on
+the slow node and gave 13 ns of delay. A fast diode-loaded version gave 13 mV of offset sigma. The
+first stage has diode loads and a small second stage compares their currents, with 10 ns of delay
+and 2.8 mV of offset sigma at tt.
+
+**Firing kicked the shaper output.** The hysteresis sink's node jumped and coupled 10 to 14 mV into
+the shaper through vb_disc. Its current is now steered between trim_n and vdd, and the kick is about
+2 mV.
+
+**Trim LSB spread over corners.** A periphery diode four times wider than the unit, together with
+the narrow-width effect in weak inversion, spread the LSB from 0.32 to 1.0 mV. The line is now four
+unit-size copies (0.55 to 0.68 mV).
+
+## Counter and benches
+
+**Counter counted every hit twice.** An adc_bridge with a band between its thresholds passes an
+unknown state, and the counter took 0 to X and X to 1 as two rising edges. Both thresholds sit at
+vdd/2.
+
+**A missing counter looked like a zero count.** Without its vvp file d_cosim only warns and every
+output stays a known 0. The counter's reset now starts high, so the bits are unknown (vdd/2 through
+the dac_bridge) until 10 ns, and each bench prints `cosim_alive` and `unknown_bits`.
+
+**Peak deviation of 7.5 % after a sub-threshold flood.** Twenty 1080 e pulses every 250 ns bring
+0.69 nA, so the Krummenacher holds amp about 62 mV low while they last, and it needs about 2.5 us to
+return to 1 %. A train that started right after the flood rode on that recovery. The counted train
+now starts 3.25 us after the flood, and amp's lowest level during the flood is printed.
+
+**Time step too small in the trim search.** With the discharge acting on every trip of a slow
+threshold ramp, about one sample in ten stopped with a time step too small. The search now holds
+the fire latch clear through rst, so the shaper stays at rest, and the threshold jumps with 50 ns
+edges.
+
