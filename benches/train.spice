@@ -39,6 +39,9 @@ meas tran amp_low min v(amp) from=1u to=6u
 let amp_low_mv = 1000 * (amp_low - amp_rest)
 
 * counted train
+* After the first discharge amp rests at the discharge pair's balance, which differs from the
+* Krummenacher's by the two pairs' offsets. baseline_shift_mv is that difference, and residue_mv
+* is the largest change of amp's level before a hit from one hit to the next.
 let start = 9u
 let peak_dev_pct = 0
 let residue_mv = 0
@@ -50,15 +53,19 @@ while k lt 20
   meas tran train_peak max v(sh) from=$&t0 to=$&t1
   meas tran before find v(amp) at=$&tb
   let deviation = 100 * abs(train_peak - rest - iso_amplitude) / iso_amplitude
-  let residue = 1000 * abs(before - amp_rest)
   if deviation gt peak_dev_pct
     let peak_dev_pct = deviation
   end
-  if residue gt residue_mv
-    let residue_mv = residue
+  if k gt 1
+    let residue = 1000 * abs(before - previous)
+    if residue gt residue_mv
+      let residue_mv = residue
+    end
   end
+  let previous = before
   let k = k + 1
 end
+let baseline_shift_mv = 1000 * (before - amp_rest)
 
 * counter
 let supply = v(vdd)[length(v(vdd)) - 1]
@@ -74,7 +81,7 @@ end
 meas tran early_bit0 find v(count0) at=8n
 let cosim_alive = abs(early_bit0 / supply - 0.5) lt 0.25
 
-print count unknown_bits cosim_alive peak_dev_pct iso_amplitude threshold_mv residue_mv amp_low_mv
+print count unknown_bits cosim_alive peak_dev_pct iso_amplitude threshold_mv residue_mv baseline_shift_mv amp_low_mv
 wrdata hit.txt v(hit)
 let counter = (v(count0) + 2*v(count1) + 4*v(count2) + 8*v(count3) + 16*v(count4) + 32*v(count5) + 64*v(count6)
 + + 128*v(count7) + 256*v(count8) + 512*v(count9) + 1024*v(count10) + 2048*v(count11)) / supply

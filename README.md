@@ -30,7 +30,7 @@ the shaper output over the charge gain.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| ENC with 100 fF (e rms) | 150 max, 90 stretch at tt | 69.9 | 65.7 | 83.8 | noise |
+| ENC with 100 fF (e rms) | 150 max, 90 stretch at tt | 70.6 | 65.7 | 85.0 | noise |
 | Charge gain at the shaper peak (uV/e) | 40 min | 57.4 | 55.8 | 53.5 | pulse |
 | 20 pulses of 2400 e at 250 ns, counted | 20 | 20 | 20 | 20 | train |
 | Largest peak deviation in that train (%) | 5 max | 0.42 | 0.10 | 1.76 | train |
@@ -44,8 +44,13 @@ the shaper output over the charge gain.
 | Threshold dispersion after trim (e rms, 30 samples) | 40 max | 9.9 | | | trim |
 | Threshold dispersion before trim (e rms, reported) | | 80 | | | trim |
 
-The trim rows come from `signoff sim signoff/thalpix.toml trim --corner tt` (30 fixed-seed mismatch
-samples). The model, the S-curve fit, the test sequencer, the logic flow and the layout are not
+The trim rows come from the 30 fixed-seed mismatch samples of the same run, at tt. In the train,
+amp's level before a hit changes by at most 0.03 mV from one hit to the next at ff_hot, so no charge
+piles up on Cf. After the first discharge amp does rest at the discharge pair's balance, which at
+ff_hot lies 15 mV below the Krummenacher's (1 mV at tt, 2.5 mV above it at ss_cold) because the two
+pairs' offsets differ. The shaper's differentiation takes that step out within one pulse.
+
+The model, the S-curve fit, the test sequencer, the logic flow and the layout are not
 built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
 
 ## Running it
