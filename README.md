@@ -48,7 +48,8 @@ The trim rows come from the 30 fixed-seed mismatch samples of the same run, at t
 amp's level before a hit changes by at most 0.03 mV from one hit to the next at ff_hot, so no charge
 piles up on Cf. After the first discharge amp does rest at the discharge pair's balance, which at
 ff_hot lies 15 mV below the Krummenacher's (1 mV at tt, 2.5 mV above it at ss_cold) because the two
-pairs' offsets differ. The shaper's differentiation takes that step out within one pulse.
+pairs' offsets differ. That step comes once, after the first hit, and the peaks of the train still
+lie within 1.8 % of the isolated pulse's.
 
 The model, the S-curve fit, the test sequencer, the logic flow and the layout are not
 built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
