@@ -41,14 +41,13 @@ def pwl(points):
 
 def deck(codes, supply):
     """One run: the gain from a 2400 e pulse, then the trip level of vth at each code, as trip_0, trip_1, ..."""
-    channel = re.sub(r"(?m)^\.include.*\n", "", (ROOT / "circuit" / "channel.spice").read_text())
     top, bottom = WINDOW
     vth = [(0, 0.8)]
     bits = {bit: [(0, supply if MID_CODE >> bit & 1 else 0)] for bit in range(6)}
     measures = []
     for index, (code, start) in enumerate(segments(codes)):
         # The code moves first and vth 50 ns later, with slow edges, to spare the time step when
-        # hit falls and the latch clears.
+        # hit falls.
         vth += [(start + 50e-9, vth[-1][1]), (start + 100e-9, top), (start + SETTLE, top), (start + SETTLE + RAMP, bottom)]
         for bit, points in bits.items():
             points += [(start, points[-1][1]), (start + 5e-9, supply if code >> bit & 1 else 0)]
@@ -56,11 +55,12 @@ def deck(codes, supply):
                         f"td={start + SETTLE:.6g} from={start + SETTLE:.6g} to={start + SETTLE + RAMP:.6g}")
     end = segments(codes)[-1][1] + SEGMENT
     sources = "\n".join(f"Vscan_code{bit} scan_code{bit} 0 {pwl(points)}" for bit, points in bits.items())
+    # The fixture brings the channel's files again, and ngspice keeps the first definition of each
+    # block, which is the netlist under sign-off.
     return f"""* thalpix trim sample
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/benches/fixture.spice
-{channel}
 Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo scan_vth vref vref_sh
 + scan_code0 scan_code1 scan_code2 scan_code3 scan_code4 scan_code5
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
