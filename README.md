@@ -41,6 +41,7 @@ the shaper output over the charge gain.
 | Shaper loop margin (deg) | 55 min | 89.6 | 108.8 | 66.7 | loop |
 | Start-up from the supply ramp (us) | 100 max | 7.3 | 7.7 | 7.7 | power |
 | Idle power (uW) | 40 max at tt | 24.1 | 21.3 | 27.2 | power |
+| 5 ke peak against the 2400 e peak scaled (%) | linear to 5 ke at ss_cold | -0.3 | -1.4 | -18.6 | pulse |
 | Threshold dispersion after trim (e rms, 30 samples) | 40 max | 9.9 | | | trim |
 | Threshold dispersion before trim (e rms, reported) | | 80 | | | trim |
 
@@ -50,6 +51,9 @@ piles up on Cf. After the first discharge amp does rest at the discharge pair's 
 ff_hot lies 15 mV below the Krummenacher's (1 mV at tt, 2.5 mV above it at ss_cold) because the two
 pairs' offsets differ. That step comes once, after the first hit, and the peaks of the train still
 lie within 1.8 % of the isolated pulse's.
+
+The 5 ke row is no row of the specification. The plan asks for it at ss_cold, and at ff_hot the
+shaper's input pair leaves its linear range, which the crossing runs still have to settle.
 
 The model, the S-curve fit, the test sequencer, the logic flow and the layout are not
 built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
