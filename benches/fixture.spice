@@ -43,15 +43,12 @@ Csensor in 0 100f
 * threshold
 * The bench holds the shaper's rest level until t_base and, with adaptive = 1, the peak of an
 * isolated pulse until t_set. From t_set the threshold sits at half that pulse above the rest
-* level, and before it (or with adaptive = 0) at vth_above. With relative = 0 the threshold is
-* the plain level vth_above, as a chip's global threshold is. Vvth_step adds a DC offset for
-* threshold searches.
-.param t_base=0.25u t_set=0.6u vth_above=0.072 adaptive=1 relative=1
+* level, and before it (or with adaptive = 0) at vth_above.
+.param t_base=0.25u t_set=0.6u vth_above=0.072 adaptive=1
 Bbase 0 base I='time <= t_base ? 10m*(v(sh)-v(base)) : 0'
 Cbase base 0 1p
 Bpeak 0 peak I='time <= t_base || (time < t_set && v(sh) > v(peak)) ? 10m*(v(sh)-v(peak)) : 0'
 Cpeak peak 0 1p
-Bvth vth_level 0 V='time < t_set || adaptive == 0 ? relative*v(base) + vth_above : v(base) + 0.5*(v(peak) - v(base))'
-Vvth_step vth_source vth_level dc 0
+Bvth vth_source 0 V='time < t_set || adaptive == 0 ? v(base) + vth_above : v(base) + 0.5*(v(peak) - v(base))'
 Rvth vth_source vth 1k
 Cvth vth 0 10p

@@ -5,7 +5,6 @@ Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
 + vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
 
-
 * The pulse sets the charge gain. It fires the discriminator, and the discharge comes after the
 * peak. The threshold stays 72 mV above the rest level, so the operating point has hit low.
 .param q_hit=384a t_hit=0.3u adaptive=0

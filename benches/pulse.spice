@@ -5,7 +5,6 @@ Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
 + vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
 
-
 * The first 2400 e pulse at 0.3 us meets no threshold and sets it. The second, at 3 us, is
 * discharged as in operation. The third is 5 ke, at 5 us.
 .param q_hit=384a q_large=801a t_iso=0.3u t_hit=3u t_large=5u
