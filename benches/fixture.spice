@@ -37,9 +37,6 @@ Vcode5 code5 0 {vdd}
 * sensor
 Csensor in 0 100f
 
-* operating point guesses near the settled levels, since the input's only DC paths carry nA
-.nodeset v(in)=0.3 v(amp)={vref_level}
-
 * threshold
 * The bench holds the shaper's rest level until t_base and, with adaptive = 1, the peak of an
 * isolated pulse until t_set. From t_set the threshold sits at half that pulse above the rest

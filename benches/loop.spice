@@ -14,8 +14,8 @@ Icharge 0 fb dc 0 ac 0
 Vshaper shaper_fb sh dc 0 ac 0
 Ishaper 0 shaper_fb dc 0 ac 0
 
-* The discharge is held through dis, and the threshold sits out of reach.
-.param vth_above=0.3 adaptive=0
+* The discharge is held through dis, and the threshold stays 72 mV above the rest level.
+.param adaptive=0
 Vdis dis 0 0
 Vrst rst 0 0
 Vinj inj 0 0

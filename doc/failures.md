@@ -83,3 +83,9 @@ threshold ramp, about one sample in ten stopped with a time step too small. The 
 the fire latch clear through rst, so the shaper stays at rest, and the threshold jumps with 50 ns
 edges.
 
+
+**Loop bench operating point failed at ss_cold.** Nodesets of 0.3 V on the input and vref on amp, put
+in the fixture as a guess, sent the ss_cold operating point of the loop bench into gmin and source
+stepping, which both failed. A threshold held 0.3 V above the rest level did the same to the noise
+bench at ss_cold. The nodesets are gone, and both benches keep the threshold 72 mV above the rest
+level, where nothing fires at the operating point.
