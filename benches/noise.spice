@@ -13,7 +13,8 @@ Ihit 0 in pulse(0 {q_hit/5n} {t_hit} 1n 1n 4n 1 1) ac 1
 Vrst rst 0 0
 Vinj inj 0 0
 
-.ic v(xch.xcore.xcontrol.q)=0
+* The latch is bistable, so every operating point, .noise as well as the transient, starts it cleared.
+.nodeset v(xch.xcore.xcontrol.q)=0
 
 .control
 save v(sh)

@@ -84,8 +84,10 @@ the fire latch clear through rst, so the shaper stays at rest, and the threshold
 edges.
 
 
-**Loop bench operating point failed at ss_cold.** Nodesets of 0.3 V on the input and vref on amp, put
-in the fixture as a guess, sent the ss_cold operating point of the loop bench into gmin and source
-stepping, which both failed. A threshold held 0.3 V above the rest level did the same to the noise
-bench at ss_cold. The nodesets are gone, and both benches keep the threshold 72 mV above the rest
-level, where nothing fires at the operating point.
+**Operating points failed at ss_cold.** Nodesets of 0.3 V on the input and vref on amp, put in the
+fixture as a guess, sent the ss_cold operating point of the loop bench into gmin and source stepping,
+which both failed. Without them the .noise operating point of the noise bench failed at ss_cold,
+because .ic clears the bistable fire latch for the transient only. The fixture has no nodesets now,
+the noise bench clears the latch with a nodeset that every analysis uses, and both benches keep the
+threshold 72 mV above the rest level. The loop bench converges with no hint at all three corners.
+The channel's operating point stays sensitive to such hints, so a new hint is tried at every corner.
