@@ -38,7 +38,7 @@ the shaper output over the charge gain.
 | Test mode, injections less counts | 0 | 0 | 0 | 0 | testmode |
 | CSA loop phase margin (deg) | 55 min | 91.5 | 91.7 | 92.4 | loop |
 | CSA loop margin, discharge on (deg) | 55 min | 68.0 | 71.7 | 65.7 | loop |
-| Shaper loop margin (deg) | 55 min | 89.6 | 108.8 | 66.7 | loop |
+| Shaper loop margin (deg) | 55 min | 89.6 | 109.3 | 66.8 | loop |
 | Start-up from the supply ramp (us) | 100 max | 7.3 | 7.7 | 7.7 | power |
 | Idle power (uW) | 40 max at tt | 24.1 | 21.3 | 27.2 | power |
 | 5 ke peak against the 2400 e peak scaled (%) | linear to 5 ke at ss_cold | -0.3 | -1.4 | -18.6 | pulse |
