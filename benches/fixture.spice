@@ -1,6 +1,9 @@
 * thalpix test fixture: supplies, bias periphery, levels, sensor and threshold
 
-.include ../circuit/channel.spice
+.include ../circuit/core.spice
+.include ../circuit/shaper.spice
+.include ../circuit/disc.spice
+.include ../circuit/trimdac.spice
 .include periphery.spice
 
 * supplies, flat unless ramp = 1

@@ -1,9 +1,6 @@
 thalpix noise: ENC from .noise at the shaper output over the charge gain
 .include fixture.spice
-Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
-+ code0 code1 code2 code3 code4 code5
-+ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
-+ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+.include channel_top.spice
 
 * The pulse sets the charge gain. It fires the discriminator, and the discharge comes after the
 * peak. The threshold stays 72 mV above the rest level, so the operating point has hit low.
@@ -14,7 +11,7 @@ Vrst rst 0 0
 Vinj inj 0 0
 
 * The latch is bistable, so every operating point, .noise as well as the transient, starts it cleared.
-.nodeset v(xch.xcore.xcontrol.q)=0
+.nodeset v(xcore.xcontrol.q)=0
 
 .control
 save v(sh)

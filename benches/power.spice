@@ -1,9 +1,6 @@
 thalpix power: start-up from a supply ramp with rst held, then idle power
 .include fixture.spice
-Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
-+ code0 code1 code2 code3 code4 code5
-+ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
-+ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+.include channel_top.spice
 
 * The supplies ramp in 1 us and rst is held 2 us longer. The threshold tracks the shaper
 * 72 mV above it for the whole run, so nothing fires.

@@ -1,9 +1,6 @@
 thalpix pulse: charge gain, CSA step, discharge timing and 5 ke linearity
 .include fixture.spice
-Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo vth vref vref_sh
-+ code0 code1 code2 code3 code4 code5
-+ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
-+ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+.include channel_top.spice
 
 * The first 2400 e pulse at 0.3 us meets no threshold and sets it. The second, at 3 us, is
 * discharged as in operation. The third is 5 ke, at 5 us.
@@ -16,7 +13,7 @@ Vrst rst 0 0
 Vinj inj 0 0
 
 * A failed operating point would leave the fire latch half set, so it starts cleared.
-.ic v(xch.xcore.xcontrol.q)=0
+.ic v(xcore.xcontrol.q)=0
 
 .control
 save v(amp) v(sh) v(hit) v(dis_ctl)

@@ -39,6 +39,18 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
+def channel():
+    """The channel's instances from the benches' top level, with the scan's own threshold and code nodes."""
+    text = (ROOT / "benches" / "channel_top.spice").read_text()
+    nodes = {"vth": "scan_vth", **{f"code{bit}": f"scan_code{bit}" for bit in range(6)}}
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("X", "+")):
+            line = " ".join(nodes.get(word, word) for word in line.split())
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def deck(codes, supply):
     """One run: the gain from a 2400 e pulse, then the trip level of vth at each code, as trip_0, trip_1, ..."""
     top, bottom = WINDOW
@@ -61,10 +73,7 @@ def deck(codes, supply):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/benches/fixture.spice
-Xch in amp out sh hit fired dis_ctl rst inj vtest_hi vtest_lo scan_vth vref vref_sh
-+ scan_code0 scan_code1 scan_code2 scan_code3 scan_code4 scan_code5
-+ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse
-+ vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vdd 0 channel
+{channel()}
 Vscan_vth scan_vth_source 0 {pwl(vth)}
 Rscan_vth scan_vth_source scan_vth 1k
 Cscan_vth scan_vth 0 10p
@@ -72,7 +81,7 @@ Cscan_vth scan_vth 0 10p
 Ihit 0 in pulse(0 {{384a/5n}} 50n 1n 1n 4n 1 1)
 Vrst rst 0 pwl(0 0 {GAIN_END - 50e-9:.6g} 0 {GAIN_END - 40e-9:.6g} {supply})
 Vinj inj 0 0
-.ic v(xch.xcore.xcontrol.q)=0
+.ic v(xcore.xcontrol.q)=0
 .control
 save v(sh) v(hit) v(scan_vth)
 tran 0.5n {end:.6g} 0 1n

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 PROBE = ROOT / "benches" / "cosim_probe.spice"
 PROBE_VVP = "build/cosim/thalpix_cosim.vvp"
@@ -14,15 +16,29 @@ def tool(name):
     return path
 
 
-def build_cosim(folder):
+def build_cosim(folder, root=ROOT):
     folder = Path(folder).resolve()
     tool("make")
     tool("iverilog")
-    done = subprocess.run(["make", "-C", str(ROOT), "cosim", f"BUILD={folder}"], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["make", "-C", str(root), "cosim", f"BUILD={folder}"], capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     vvp = folder / "cosim" / "thalpix_cosim.vvp"
     assert vvp.is_file()
     return vvp
+
+
+def patched_copy(folder, patch):
+    """A copy of the logic sources and the Makefile with a planted bug from tests/faults applied."""
+    copy = Path(folder) / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    for source in (ROOT / "rtl").glob("*.sv"):
+        shutil.copy(source, copy / "rtl")
+    shutil.copy(ROOT / "Makefile", copy)
+    tool("patch")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
+                          capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
 
 
 def figures(text):
@@ -38,9 +54,14 @@ def _number(text):
 
 
 def run_probe(folder, rst_line=None, vvp=None):
+    vvp = Path(vvp or build_cosim(folder))
+    # ngspice's Icarus bridge deadlocks at random when vvp cannot load its file, so a
+    # missing file is refused here, as signoff refuses it in the benches.
+    if not vvp.is_file():
+        raise FileNotFoundError(f"{vvp}: no co-simulation file")
     deck = PROBE.read_text()
     assert PROBE_VVP in deck
-    deck = deck.replace(PROBE_VVP, str(vvp or build_cosim(folder)))
+    deck = deck.replace(PROBE_VVP, str(vvp))
     if rst_line:
         deck, found = re.subn(r"^Vrst .*$", rst_line, deck, flags=re.M)
         assert found == 1
@@ -84,7 +105,15 @@ def test_probe_sees_unknown_bits_without_reset(tmp_path):
     assert result.get("unknown_bits") == 12
 
 
-def test_probe_sees_missing_vvp(tmp_path):
-    result, text = run_probe(tmp_path, vvp=tmp_path / "missing.vvp")
-    assert "Unable to open input file" in text
+def test_probe_refuses_missing_vvp(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_probe(tmp_path, vvp=tmp_path / "missing.vvp")
+    assert not (tmp_path / "probe.spice").exists()
+
+
+def test_probe_sees_dead_cosim(tmp_path):
+    # Outputs at a known 0 from time 0, as a co-simulation that never ran leaves them.
+    copy = patched_copy(tmp_path, "cosim_outputs_stuck.patch")
+    result, _ = run_probe(tmp_path, vvp=build_cosim(tmp_path / "build", root=copy))
+    assert result.get("count") == 0
     assert result.get("cosim_alive") == 0
