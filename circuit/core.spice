@@ -13,11 +13,5 @@ Xfeedback in fb rst dis vref vb_krum vb_dis vdd vss feedback
 Xcontrol fire fired rst dis_ctl vb_dly vb_pulse vdd vss dischargectl
 Xinjector inj vtest_hi vtest_lo in vdd vss injector
 
-* wire loads
-XCw_in in vss cparasitic c=3f
-XCw_amp amp vss cparasitic c=3f
-XCw_fb fb vss cparasitic c=2f
-XCw_out out vss cparasitic c=3f
-XCw_dis dis vss cparasitic c=2f
 
 .ends core

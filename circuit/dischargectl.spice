@@ -59,12 +59,5 @@ XMcp2 clear fire cp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMcn1 clear w2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcn2 clear fire vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire loads
-XCw_q q vss cparasitic c=2f
-XCw_qb qb vss cparasitic c=1f
-XCw_delay delay vss cparasitic c=1f
-XCw_width width vss cparasitic c=1f
-XCw_clear clear vss cparasitic c=1f
-XCw_dis_ctl dis_ctl vss cparasitic c=3f
 
 .ends dischargectl
