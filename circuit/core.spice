@@ -13,5 +13,4 @@ Xfeedback in fb rst dis vref vb_krum vb_dis vdd vss feedback
 Xcontrol fire fired rst dis_ctl vb_dly vb_pulse vdd vss dischargectl
 Xinjector inj vtest_hi vtest_lo in vdd vss injector
 
-
 .ends core
