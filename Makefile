@@ -32,3 +32,18 @@ test:
 
 check: cosim test
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# core layout: GDS from the kit's PCells, and its picture
+CORE_GDS := $(BUILD)/gds/core.gds
+
+.PHONY: gds layout-plot
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py layout/pcell.py
+	$(PYTHON) layout/core.py --out $@ --pcells $(BUILD)/gds/pcells
+
+check: gds
+
+layout-plot: $(CORE_GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/plots/core_layout.png -rd width=1600
