@@ -112,11 +112,12 @@ PORTS = ("in amp fb out fire fired rst dis_ctl dis inj vtest_hi vtest_lo vref vb
          "vb_krum vb_dis vb_dly vb_pulse vdd vss").split()
 
 # Placement. The core is two tiles that share the vdd rail: the analog tile (CSA, feedback,
-# injector) below it and the discharge control, mirrored, above it. In each tile the NMOS row
-# sits on the vss rail, the PMOS row hangs from the vdd rail, and Metal3 tracks between them
-# join the pins. Rows run left to right. ("dummy", X) is a tied-off copy of one finger of X,
-# ("stack", X1, .., Xn) draws a series stack as one multi-finger device, ("ring", X) puts a
-# substrate guard ring around X, and ("turn", X) lays a wide device on its side.
+# injector) below it and the discharge control, mirrored, above it. In each tile a channel of
+# Metal3 tracks joins the pins of an NMOS row below it and a PMOS row above it. Both rows press
+# against the channel and reach their rails through Metal1 straps. Rows run left to right.
+# ("dummy", X) is a tied-off copy of one finger of X, ("finger", X, k) draws finger k of X on
+# its own, ("stack", X1, .., Xn) draws a series stack as one multi-finger device, ("ring", X) puts
+# a substrate guard ring around X, and ("turn", X) lays a wide device on its side.
 ANALOG_NMOS = [
     "csa.XMsink", "csa.XMfol", "csa.XMcasn", ("ring", ("turn", "csa.XMin")), "feedback.XCf",
     "injector.XCinj", "injector.XMlo", "injector.XMinvn", "feedback.XMrst",
@@ -126,7 +127,8 @@ ANALOG_NMOS = [
     ("stack", "feedback.XMkdiodeb1", "feedback.XMkdiodeb2", "feedback.XMkdiodeb3", "feedback.XMkdiodeb4"),
     ("dummy", "feedback.XMkdiodeb4"),
     "feedback.XMdload", "feedback.XCkick", "feedback.XMddummy", "feedback.XMdcpass", "feedback.XMdcclamp",
-    ("dummy", "feedback.XMddiode"), "feedback.XMddiode", "feedback.XMdsink", ("dummy", "feedback.XMdsink"),
+    ("dummy", "feedback.XMddiode"), ("finger", "feedback.XMddiode", 0), ("finger", "feedback.XMdsink", 0),
+    ("finger", "feedback.XMdsink", 1), ("finger", "feedback.XMddiode", 1), ("dummy", "feedback.XMddiode"),
     "feedback.XMdpass", "feedback.XMdkick", "feedback.XMdclamp", "feedback.XMinvn",
 ]
 ANALOG_PMOS = [
@@ -158,8 +160,8 @@ TILES = [(ANALOG_NMOS, ANALOG_PMOS), (CONTROL_NMOS, CONTROL_PMOS)]
 # input leaves its charge on Cf: 0.01 fF to a 1.2 V edge is already 75 e.
 BUSES = ("in",)
 
-# Only empty tracks lie beside these nets' tracks, because their charge or their timing is set by
-# small capacitors (the kick on dc, the sink gate, the delay and pulse ramps).
+# Only supplies and bias lines may run beside these nets' tracks, because their charge or their
+# timing is set by small capacitors (the kick on dc, the sink gate, the delay and pulse ramps).
 ISOLATED = {"fb", "amp", "feedback.dc", "feedback.dl", "feedback.sg", "feedback.dg", "feedback.sgc",
             "control.delay", "control.width"}
 
@@ -180,7 +182,7 @@ PIN_PITCH = 0.44            # least distance between two pins of a row
 GATE_TAB = 0.9              # gate pin beside the last column, kept apart from the drain's
 TRACK_PITCH = 0.45
 WIRE = 0.2
-RAIL_GAP = 1.0              # device diffusion to the rail
+RAIL_GAP = 1.0              # tallest slot of a row to its rail
 RAIL_HEIGHT = 1.0
 SLOT_GAP = 0.6
 CAP_GAP = 1.0
@@ -248,8 +250,8 @@ def shapes(cell, layer):
     return sorted(found)
 
 
-# Slots: one device with its gate wiring and pins, drawn with the channel above (y up) and the
-# rail below y = -RAIL_GAP. Pins end on Metal2 in a PMOS row and on Metal4 in an NMOS row.
+# Slots: one device with its gate wiring and pins, drawn with the channel above and the rail
+# below. Pins end on Metal2 in a PMOS row and on Metal4 in an NMOS row.
 
 class Slot:
     def __init__(self, name):
@@ -356,7 +358,7 @@ def turned_slot(kit, name, model, w, l, drain, gate, source, rail, top):
 
 
 def cap_slot(kit, name, side, top_net, bottom_net):
-    """A MIM capacitor with both plates brought down to Metal4 pins above it."""
+    """A MIM capacitor whose plates end on Metal4 pins above it, or for a bus net on a tap below it."""
     slot = Slot(name)
     slot.cell.add(gdstk.Reference(kit.cell("cmim", w=size(side), l=size(side)), (0.6, 0.6)))
     height = side + 1.2
@@ -445,6 +447,9 @@ def slot(kit, entry, rail, top):
     if kind == "dummy":
         name, model, w, l, fingers, *_ = DEVICE[names[0]]
         return mos_slot(kit, "dummy_" + name, model, w / fingers, l, 1, [rail, rail], rail, rail, top, True)
+    if kind == "finger":
+        name, model, w, l, fingers, drain, gate, source = DEVICE[names[0]]
+        return mos_slot(kit, f"{name}_{names[1]}", model, w / fingers, l, 1, [source, drain], gate, rail, top)
     if kind == "stack":
         chain = [DEVICE[n] for n in names]
         for upper, lower in zip(chain, chain[1:]):
@@ -460,7 +465,11 @@ def names(entry):
     if isinstance(entry, str):
         return [entry]
     kind, *rest = entry
-    return [] if kind == "dummy" else [n for each in rest for n in names(each)]
+    if kind == "dummy":
+        return []
+    if kind == "finger":
+        return [rest[0]] if rest[1] == 0 else []
+    return [n for each in rest for n in names(each)]
 
 
 def place(row, start):
@@ -507,7 +516,7 @@ def assign_tracks(intervals, sides):
             share = sides[net].count("p") / len(sides[net])
             choices = sorted(range(count), key=lambda k: (abs(k - share * (count - 1)), k))
             for k in choices:
-                beside = [b for b in (k - 1, k + 1)]
+                beside = (k - 1, k + 1)
                 if busy(k, lo, hi):
                     continue
                 if net in ISOLATED and any(busy(b, lo, hi, loud_only=True) for b in beside):
@@ -529,6 +538,8 @@ def tile(kit, name, nmos_entries, pmos_entries, margin, shared, vdd_rail=True):
     cell = gdstk.Cell(name)
     nmos = [slot(kit, e, "vss", 4) for e in nmos_entries]
     pmos = [slot(kit, e, "vdd", 2) for e in pmos_entries]
+    for k, each in enumerate(nmos + pmos):
+        each.cell.name = f"{name}{k}_{each.cell.name}"
 
     # straps at the left end, in the order of margin
     taps = {net for each in nmos + pmos for net, _, _ in each.taps}
@@ -629,6 +640,9 @@ def tile(kit, name, nmos_entries, pmos_entries, margin, shared, vdd_rail=True):
 def build(kit):
     drawn = [n for pair in TILES for row in pair for e in row for n in names(e)]
     assert sorted(drawn) == sorted(DEVICE), set(drawn) ^ set(DEVICE)
+    fingers = [e[1:] for pair in TILES for row in pair for e in row if e[0] == "finger"]
+    for name in {n for n, _ in fingers}:
+        assert sorted(k for n, k in fingers if n == name) == list(range(DEVICE[name][4])), name
 
     nets = []
     for nmos_entries, pmos_entries in TILES:
