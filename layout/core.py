@@ -442,7 +442,8 @@ def slot(kit, entry, rail, top):
     if kind == "ring":
         return ring(slot(kit, names[0], rail, top))
     if kind == "turn":
-        name, model, w, l, _, drain, gate, source = DEVICE[names[0]]
+        name, model, w, l, fingers, drain, gate, source = DEVICE[names[0]]
+        assert fingers == 1, name
         return turned_slot(kit, name, model, w, l, drain, gate, source, rail, top)
     if kind == "dummy":
         name, model, w, l, fingers, *_ = DEVICE[names[0]]
