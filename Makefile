@@ -9,7 +9,7 @@ COSIM   := $(BUILD)/cosim/thalpix_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRAIN   := $(BUILD)/signoff/thalpix.sim.train/spec/train/tt
 
-.PHONY: all cosim tables train test check
+.PHONY: all cosim tables train test check crossings crossing-runs
 
 all: cosim
 
@@ -32,3 +32,27 @@ test:
 
 check: cosim test
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# Crossing runs: every block's shortest bench at the five crossings of the specification's
+# ranges, three simulations at a time, outside CI. Each run has its own folder, because
+# signoff empties a sim's folder first and two corners of one bench would share it.
+CROSSING_CONFIG  := crossings/thalpix.crossings.toml
+CROSSING_CORNERS := ss_hot ff_cold_low ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := noise pulse loop testmode trim train residue
+CROSSING_DIR     := $(BUILD)/crossings
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(corner)/$(bench)/sim.rc))
+
+crossings: cosim
+	rm -rf $(CROSSING_DIR)
+	$(MAKE) --no-print-directory -j3 crossing-runs
+	$(PYTHON) crossings/table.py $(CROSSING_CONFIG) $(CROSSING_DIR) --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) --command "make crossings" --output doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# The trim bench runs once with no mismatch (--samples 0), which is all its LSB needs here.
+# A run that fails still leaves its exit code, so the table can show it.
+$(CROSSING_DIR)/%/sim.rc:
+	mkdir -p $(@D)
+	bench=$(notdir $*); corner=$(patsubst %/,%,$(dir $*)); \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 --out $(@D)/signoff \
+	  $$([ $$bench = trim ] && echo --samples 0) > $(@D)/sim.log 2>&1; echo $$? > $@
