@@ -53,7 +53,9 @@ pairs' offsets differ. That step comes once, after the first hit, and the peaks 
 lie within 1.8 % of the isolated pulse's.
 
 The 5 ke row is no row of the specification. The plan asks for it at ss_cold, and at ff_hot the
-shaper's input pair leaves its linear range, which the crossing runs still have to settle.
+shaper's input pair leaves its linear range. The crossing runs (`make crossings`, schematic) show
+the same loss with fast transistors and fast passives at 1.08 V (-14 % at 0 C, -18 % at 70 C), and
+-4.7 % with fast transistors and slow passives. Their table is `doc/crossings.md`.
 
 The model, the S-curve fit, the test sequencer, the logic flow and the layout are not
 built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
@@ -68,6 +70,13 @@ The tests build the counter from source, run pytest, and run the sign-off on eve
 `signoff/`:
 
     make check
+
+Before the corners count as closed, every block's shortest bench runs once at the five crossings of
+the specification's ranges that the locked corners leave out. The first run took 33 CPU-minutes
+(12 minutes, three simulations at a time), and CI does not start them. They end by rewriting
+`doc/crossings.md`:
+
+    make crossings
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make check`. Both commands
 need ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff`
@@ -87,4 +96,5 @@ signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`, w
 | `calib/` | trim code choice |
 | `rtl/`, `verif/` | counter logic, its d_cosim wrapper and Icarus testbench |
 | `signoff/` | sign-off configuration, locked limits, open items |
+| `crossings/` | crossing corners and the script that writes their table |
 | `doc/` | design review, design failures, plots |
