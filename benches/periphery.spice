@@ -9,7 +9,7 @@
 
 * CSA load, 12 uA
 Bload vb_load vss I=12u*min(1, max(0, v(vddp)/0.9))
-XMload vb_load vb_load vddp vddp sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMload vb_load vb_load vddp vddp sg13_lv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 Cdecouple_load vb_load vddp 10p
 
 * PMOS cascode gate, 1.8 uA
@@ -57,13 +57,13 @@ Cdecouple_pulse vb_pulse vss 2p
 * ideal bench current. Cascode lines use narrow diodes for their extra drop.
 .subckt periphery_shaper vb_sh vb_shp vb_shcasp vb_shcasn vb_disc vb_trim vddp vss
 
-* shaper tail, 3.4 uA
-Ish vddp vb_sh dc 3.4u
-XDSH vb_sh vb_sh vss vss sg13_lv_nmos w=1.4u l=1u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* shaper tail, 6.8 uA
+Ish vddp vb_sh dc 6.8u
+XDSH vb_sh vb_sh vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
 
-* shaper folding sources, 2 uA
-Ishp vb_shp vss dc 2u
-XDSHP vb_shp vb_shp vddp vddp sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* shaper folding sources, 4 uA
+Ishp vb_shp vss dc 4u
+XDSHP vb_shp vb_shp vddp vddp sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * PMOS cascode gate, 0.5 uA
 Ishcasp vb_shcasp vss dc 0.5u

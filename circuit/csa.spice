@@ -11,8 +11,10 @@ XMcasn amp vb_casn x vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36
 * load
 * gm/ID 11, L 0.5u: two fingers, same reason
 XMcasp amp vb_casp y vdd sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-* gm/ID 9.5, L 1u: strong enough inversion that its noise stays under half the input device's
-XMload y vb_load vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* gm/ID 6, L 4u: its drain current noise adds straight to the input device's, so it runs at the
+* lowest gm that the headroom above amp allows at ss_cold (Vds 0.26 V at a Vdsat of 0.26 V).
+* Its noise is still about 0.85 of the input device's.
+XMload y vb_load vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * follower
 * gm/ID 26, L 0.25u: weak inversion for a small drop from amp to out

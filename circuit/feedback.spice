@@ -3,7 +3,7 @@
 .subckt feedback in fb rst dis vref vb_krum vb_dis vdd vss
 
 * feedback capacitor, 8.0 fF with fringe
-XCf in fb cap_cmim w=2.257u l=2.257u
+XCf in fb cap_cmim w=2.255u l=2.255u
 
 * reset switch
 * Its source sits at the input level when open, so Vgs is near -0.3 V and it does not leak.

@@ -13,6 +13,6 @@ XMhi bottom inj_b vtest_hi vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.2
 XMlo bottom inj_b vtest_lo vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * injection capacitor, 4.8 fF with the fringe
-XCinj in bottom cap_cmim w=1.736u l=1.736u
+XCinj in bottom cap_cmim w=1.735u l=1.735u
 
 .ends injector

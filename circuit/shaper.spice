@@ -3,8 +3,8 @@
 .subckt shaper in out fb vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd vss
 
 * input branch, R1 in series with the follower's own 1/gm
-* The loop gain across the pulse band is only about 2, so both time constants
-* are set near 20 ns to place the peak about 31 ns after the step. R1 with the
+* The loop gain across the pulse band is low, so both time constants are set
+* near 20 ns to place the peak about 30 ns after the step. R1 with the
 * 40 kOhm source and C1 gives 20 ns, Rf2 (1.17 MOhm) with Cf2 gives 19 ns.
 XR1 in mid vss rhigh w=0.5u l=25u b=0
 XC1 sum mid cap_cmim w=10.33u l=10.33u
@@ -22,16 +22,18 @@ XRF3 rf2 rf3 vss rhigh w=0.5u l=90u b=0
 XRF4 rf3 sum vss rhigh w=0.5u l=90u b=0
 
 * input pair, sum is the inverting input
-* gm/ID 25, L 1.5u: weak inversion for gm per current and noise, 12 um2 for offset
+* gm/ID 25, L 1.5u: weak inversion for gm per current and noise, 12 um2 for offset.
+* With a 3.4 uA tail sum moved by 35 mV on a 5 ke hit at ff_hot, where R1 is lowest,
+* and the pair's tanh cut that peak by 19 %. The 6.8 uA tail doubles the loop gain.
 XM1 fold_sum sum tail vss sg13_lv_nmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM2 fold_ref vref_sh tail vss sg13_lv_nmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* gm/ID 14, L 1u: stays saturated with 0.25 V at the tail
-XMT tail vb_sh vss vss sg13_lv_nmos w=1.4u l=1u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* gm/ID 14, L 1u: 6.8 uA, stays saturated with 0.25 V at the tail
+XMT tail vb_sh vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
 
 * folding current sources
-* gm/ID 10, L 2u: low gm keeps their noise and mismatch small
-XMP1 fold_sum vb_shp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMP2 fold_ref vb_shp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* gm/ID 10, L 2u: 4 uA each, low gm keeps their noise and mismatch small
+XMP1 fold_sum vb_shp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP2 fold_ref vb_shp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cascodes
 * gm/ID 26, L 0.5u: weak inversion for the smallest saturation voltage

@@ -19,11 +19,11 @@ DEVICES = [
     ("csa.XMin", "nmos", 10, 0.5, 1, "csa.x", "in", "vss"),
     ("csa.XMcasn", "nmos", 4, 0.5, 2, "amp", "vb_casn", "csa.x"),
     ("csa.XMcasp", "pmos", 6, 0.5, 2, "amp", "vb_casp", "csa.y"),
-    ("csa.XMload", "pmos", 8, 1, 1, "csa.y", "vb_load", "vdd"),
+    ("csa.XMload", "pmos", 12, 4, 1, "csa.y", "vb_load", "vdd"),
     ("csa.XMfol", "nmos", 2, 0.25, 1, "vdd", "amp", "out"),
     ("csa.XMsink", "nmos", 1, 1, 1, "out", "vb_fol", "vss"),
     # feedback
-    ("feedback.XCf", "cmim", 2.257, 2.257, 1, "in", "fb", None),
+    ("feedback.XCf", "cmim", 2.255, 2.255, 1, "in", "fb", None),
     ("feedback.XMrst", "nmos", 0.3, 0.13, 1, "fb", "rst", "in"),
     ("feedback.XMktail", "pmos", 0.5, 4, 1, "feedback.kc", "vb_krum", "vdd"),
     ("feedback.XMkref", "pmos", 0.3, 1, 1, "in", "vref", "feedback.kc"),
@@ -105,7 +105,7 @@ DEVICES = [
     ("injector.XMinvn", "nmos", 0.3, 0.13, 1, "injector.inj_b", "inj", "vss"),
     ("injector.XMhi", "pmos", 0.6, 0.13, 1, "injector.bottom", "injector.inj_b", "vtest_hi"),
     ("injector.XMlo", "nmos", 0.3, 0.13, 1, "injector.bottom", "injector.inj_b", "vtest_lo"),
-    ("injector.XCinj", "cmim", 1.736, 1.736, 1, "in", "injector.bottom", None),
+    ("injector.XCinj", "cmim", 1.735, 1.735, 1, "in", "injector.bottom", None),
 ]
 
 PORTS = ("in amp fb out fire fired rst dis_ctl dis inj vtest_hi vtest_lo vref vb_load vb_casp vb_casn vb_fol "
