@@ -38,6 +38,9 @@ XMksink1 in km ks1 vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28
 XMksink2 ks1 km ks2 vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMksink3 ks2 km ks3 vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMksink4 ks3 km vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* km carries 1 nA and takes about 0.5 us to settle, so a kick from amp's swing on each hit
+* would still be on the sink at the next hit. This capacitor keeps it quiet.
+XCkm km vss cap_cmim w=3u l=3u
 
 * discharge tail
 * gm/ID 27, L 1u: 0.2 uA in two units, each matching the sink-bias copy
@@ -46,8 +49,9 @@ XMdtailb dc vb_dis vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 * The tail stays on and is steered into vss while dis is low.
 XMdsteer vss dis dc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * On its own the tail would need about 30 ns to lift dc by 0.4 V to the pair's level,
-* so dis kicks dc by about that much through this capacitor at both edges.
-XCkick dc dis cap_cmim w=1.5u l=1.5u
+* so dis kicks dc by about that much through this capacitor at both edges. It is sized
+* against the drawn dc, which carries about 10 fF of wiring and junctions.
+XCkick dc dis cap_cmim w=2.4u l=2.4u
 
 * discharge pair
 * gm/ID 30, L 0.25u: weak inversion for a low source-gate drop under the tail
@@ -57,13 +61,18 @@ XMdfb dl fb dc vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 XMdload dl dl vss vss sg13_lv_nmos w=0.4u l=0.25u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
 
 * discharge sink bias
-* A half-size tail copy through a half-size replica pair feeds a diode that is always on,
-* so the sink gate is charged from a live node when the pulse starts.
-XMdcopy dr vb_dis vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdrep1 dg vref dr vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMdrep2 dg vref dr vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* A tail copy through a replica pair feeds a diode that is always on, so the sink gate is
+* charged from a live node when the pulse starts. The copy runs at four times the sink's
+* current, and the diode's fingers are the sink's, so the 4:1 ratio holds.
+XMdcopy dr vb_dis vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMdrep1 dg vref dr vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMdrep2 dg vref dr vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * gm/ID 28, L 0.25u: Vgs at the input level, and little channel charge in the sink
-XMddiode dg dg vss vss sg13_lv_nmos w=0.4u l=0.25u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u
+XMddiode dg dg vss vss sg13_lv_nmos w=1.6u l=0.25u ng=8 as=0.408p ad=0.304p ps=5.76u pd=4.32u
+* At every turn-on the sink gate and the edge of dis_b take charge from dg. On the diode
+* alone dg fell by over 100 mV and took 20 ns to recover, so the sink lagged the pair and
+* amp first moved the wrong way. The reservoir holds dg within about 20 mV.
+XCres dg vss cap_cmim w=5u l=5u
 
 * discharge sink
 XMdpass sg dis dg vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -43,17 +43,19 @@ DEVICES = [
     ("feedback.XMksink2", "nmos", 0.3, 2, 1, "feedback.ks1", "feedback.km", "feedback.ks2"),
     ("feedback.XMksink3", "nmos", 0.3, 2, 1, "feedback.ks2", "feedback.km", "feedback.ks3"),
     ("feedback.XMksink4", "nmos", 0.3, 2, 1, "feedback.ks3", "feedback.km", "vss"),
+    ("feedback.XCkm", "cmim", 3, 3, 1, "feedback.km", "vss", None),
     ("feedback.XMdtaila", "pmos", 2, 1, 1, "feedback.dc", "vb_dis", "vdd"),
     ("feedback.XMdtailb", "pmos", 2, 1, 1, "feedback.dc", "vb_dis", "vdd"),
     ("feedback.XMdsteer", "pmos", 1, 0.13, 1, "vss", "dis", "feedback.dc"),
-    ("feedback.XCkick", "cmim", 1.5, 1.5, 1, "feedback.dc", "dis", None),
+    ("feedback.XCkick", "cmim", 2.4, 2.4, 1, "feedback.dc", "dis", None),
     ("feedback.XMdref", "pmos", 3, 0.25, 1, "in", "vref", "feedback.dc"),
     ("feedback.XMdfb", "pmos", 3, 0.25, 1, "feedback.dl", "fb", "feedback.dc"),
     ("feedback.XMdload", "nmos", 0.4, 0.25, 2, "feedback.dl", "feedback.dl", "vss"),
-    ("feedback.XMdcopy", "pmos", 2, 1, 1, "feedback.dr", "vb_dis", "vdd"),
-    ("feedback.XMdrep1", "pmos", 1.5, 0.25, 1, "feedback.dg", "vref", "feedback.dr"),
-    ("feedback.XMdrep2", "pmos", 1.5, 0.25, 1, "feedback.dg", "vref", "feedback.dr"),
-    ("feedback.XMddiode", "nmos", 0.4, 0.25, 2, "feedback.dg", "feedback.dg", "vss"),
+    ("feedback.XMdcopy", "pmos", 8, 1, 1, "feedback.dr", "vb_dis", "vdd"),
+    ("feedback.XMdrep1", "pmos", 6, 0.25, 1, "feedback.dg", "vref", "feedback.dr"),
+    ("feedback.XMdrep2", "pmos", 6, 0.25, 1, "feedback.dg", "vref", "feedback.dr"),
+    ("feedback.XMddiode", "nmos", 1.6, 0.25, 8, "feedback.dg", "feedback.dg", "vss"),
+    ("feedback.XCres", "cmim", 5, 5, 1, "feedback.dg", "vss", None),
     ("feedback.XMdpass", "nmos", 0.3, 0.13, 1, "feedback.sg", "dis", "feedback.dg"),
     ("feedback.XMdclamp", "nmos", 0.3, 0.13, 1, "feedback.sg", "feedback.dis_b", "vss"),
     ("feedback.XMdsink", "nmos", 0.4, 0.25, 2, "in", "feedback.sg", "feedback.dis_b"),
@@ -125,22 +127,21 @@ ANALOG_NMOS = [
     ("stack", "feedback.XMkdiodea1", "feedback.XMkdiodea2", "feedback.XMkdiodea3", "feedback.XMkdiodea4"),
     ("stack", "feedback.XMksink1", "feedback.XMksink2", "feedback.XMksink3", "feedback.XMksink4"),
     ("stack", "feedback.XMkdiodeb1", "feedback.XMkdiodeb2", "feedback.XMkdiodeb3", "feedback.XMkdiodeb4"),
-    ("dummy", "feedback.XMkdiodeb4"),
-    "feedback.XMdload", "feedback.XCkick", "feedback.XMddummy", "feedback.XMdcpass", "feedback.XMdcclamp",
-    ("dummy", "feedback.XMddiode"), ("finger", "feedback.XMddiode", 0), ("finger", "feedback.XMdsink", 0),
-    ("finger", "feedback.XMdsink", 1), ("finger", "feedback.XMddiode", 1), ("dummy", "feedback.XMddiode"),
-    "feedback.XMdpass", "feedback.XMdkick", "feedback.XMdclamp", "feedback.XMinvn",
+    ("dummy", "feedback.XMkdiodeb4"), "feedback.XCkm", "feedback.XCkick",
+    "feedback.XMdload", "feedback.XMddummy", "feedback.XMdcpass", "feedback.XMdcclamp",
+    ("dummy", "feedback.XMddiode"), *(("finger", "feedback.XMddiode", k) for k in range(4)),
+    ("finger", "feedback.XMdsink", 0), ("finger", "feedback.XMdsink", 1),
+    *(("finger", "feedback.XMddiode", k) for k in range(4, 8)), ("dummy", "feedback.XMddiode"),
+    "feedback.XMdpass", "feedback.XMdkick", "feedback.XMdclamp", "feedback.XCres", "feedback.XMinvn",
 ]
 ANALOG_PMOS = [
     ("turn", "csa.XMload"), "csa.XMcasp", "injector.XMhi", "injector.XMinvp",
-    ("dummy", "feedback.XMktail"), "feedback.XMktail", "feedback.XMkcopy", ("dummy", "feedback.XMkcopy"),
-    ("dummy", "feedback.XMkrep1"), "feedback.XMkrep1", "feedback.XMkref", "feedback.XMkfb", "feedback.XMkrep2",
-    ("dummy", "feedback.XMkrep2"),
-    ("dummy", "feedback.XMdrep1"), "feedback.XMdrep1", "feedback.XMdref", "feedback.XMdfb", "feedback.XMdrep2",
-    ("dummy", "feedback.XMdrep2"),
-    ("dummy", "feedback.XMdtaila"), "feedback.XMdtaila", "feedback.XMdcopy", "feedback.XMdtailb",
-    ("dummy", "feedback.XMdtailb"),
-    "feedback.XMdsteer", "feedback.XMinvp",
+    ("dummy", "feedback.XMkfb"), "feedback.XMkfb", "feedback.XMktail", "feedback.XMkref", "feedback.XMkrep1",
+    "feedback.XMkcopy", "feedback.XMkrep2", ("dummy", "feedback.XMkrep2"),
+    ("dummy", "feedback.XMdtaila"), "feedback.XMdtaila", "feedback.XMdref", "feedback.XMdfb", "feedback.XMdtailb",
+    ("dummy", "feedback.XMdtailb"), "feedback.XMdsteer",
+    ("dummy", "feedback.XMdrep1"), "feedback.XMdrep1", "feedback.XMdcopy", "feedback.XMdrep2",
+    ("dummy", "feedback.XMdrep2"), "feedback.XMinvp",
 ]
 CONTROL_NMOS = [
     "control.XMln1", "control.XMln2", "control.XMln3", "control.XMln4", "control.XMln5",
@@ -161,9 +162,16 @@ TILES = [(ANALOG_NMOS, ANALOG_PMOS), (CONTROL_NMOS, CONTROL_PMOS)]
 BUSES = ("in",)
 
 # Only supplies and bias lines may run beside these nets' tracks, because their charge or their
-# timing is set by small capacitors (the kick on dc, the sink gate, the delay and pulse ramps).
+# timing is set by small capacitors (the kick on dc, the sink gate, the delay and pulse ramps),
+# or because they carry nA (the Krummenacher's tail and sink gate, which take about 0.5 us to
+# recover from a kick and so carry it from one hit to the next).
 ISOLATED = {"fb", "amp", "feedback.dc", "feedback.dl", "feedback.sg", "feedback.dg", "feedback.sgc",
-            "control.delay", "control.width"}
+            "feedback.kc", "feedback.kr", "feedback.km", "control.delay", "control.width"}
+
+# The Krummenacher's nA nodes keep every other signal at least this many tracks away, because
+# a Metal3 neighbour two tracks off over 20 um still couples about 1 fF.
+SLOW = {"feedback.kc", "feedback.kr", "feedback.km"}
+SLOW_DISTANCE = 4
 
 # The kit's drawing grid is 5 nm, so MIM sides are drawn on it.
 GRID = 0.005
@@ -502,12 +510,14 @@ def assign_tracks(intervals, sides):
     while True:
         taken, assigned = {}, {}
 
-        def busy(k, lo, hi, loud_only=False, isolated_only=False):
+        def busy(k, lo, hi, loud_only=False, isolated_only=False, slow_only=False):
             for a, b, other in taken.get(k, []):
                 if a < hi + 0.5 and lo < b + 0.5:
                     if loud_only and quiet(other):
                         continue
                     if isolated_only and other not in ISOLATED:
+                        continue
+                    if slow_only and other not in SLOW:
                         continue
                     return True
             return False
@@ -523,6 +533,11 @@ def assign_tracks(intervals, sides):
                 if net in ISOLATED and any(busy(b, lo, hi, loud_only=True) for b in beside):
                     continue
                 if not quiet(net) and any(busy(b, lo, hi, isolated_only=True) for b in beside):
+                    continue
+                far = [b for d in range(1, SLOW_DISTANCE + 1) for b in (k - d, k + d)]
+                if net in SLOW and any(busy(b, lo, hi, loud_only=True) for b in far):
+                    continue
+                if not quiet(net) and any(busy(b, lo, hi, slow_only=True) for b in far):
                     continue
                 taken.setdefault(k, []).append((lo, hi, net))
                 assigned[net] = (k, lo, hi)
