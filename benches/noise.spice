@@ -23,11 +23,12 @@ let gain_v_per_e = (peak - rest) / 2400
 
 * white and 1/f noise of every device, integrated from 1 kHz to 1 GHz
 save all
-noise v(sh) Ihit dec 20 1k 1g
+noise v(sh) Ihit dec 20 1k 1g 1
 setplot noise2
 let noise_mv = 1000 * onoise_total
 let enc_e = onoise_total / tran1.gain_v_per_e
 let gain_uv_per_e = 1e6 * tran1.gain_v_per_e
 print gain_uv_per_e noise_mv enc_e
+print all > noise_devices.txt
 rusage totalcputime
 .endc
