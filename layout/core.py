@@ -166,7 +166,7 @@ BUSES = ("in",)
 # or because they carry nA (the Krummenacher's tail and sink gate, which take about 0.5 us to
 # recover from a kick and so carry it from one hit to the next).
 ISOLATED = {"fb", "amp", "feedback.dc", "feedback.dl", "feedback.sg", "feedback.dg", "feedback.sgc",
-            "feedback.kc", "feedback.kr", "feedback.km", "control.delay", "control.width"}
+            "feedback.kc", "feedback.kr", "feedback.km", "injector.bottom", "control.delay", "control.width"}
 
 # The Krummenacher's nA nodes keep every other signal at least this many tracks away, because
 # a Metal3 neighbour two tracks off over 20 um still couples about 1 fF.
