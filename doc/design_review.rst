@@ -100,3 +100,71 @@ Second review
      - A higher code raises the threshold by about 0.6 mV per LSB. The trim bench picks each
        sample's code with ``calib.scurve.pick_code``, which refuses an LSB that is not positive.
      - trim bench (row ``trim_lsb_mv``), ``tests/test_scurve.py``
+
+Third review
+------------
+
+The third review read the first channel's sign-off run against the specification before the core
+was drawn. C1 to C4 were repaired with the drawn core. C5 to C7 are listed for the work that
+follows the drawn core (model, calibration, sequencer and datasheet) and are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``tests/test_logic.py::test_probe_sees_missing_vvp`` hung ngspice in some runs. With a
+       missing vvp, Icarus' bridge in ngspice deadlocks at random (both threads wait on a
+       condition), so the case passed or hung by chance.
+     - blocker
+     - The probe runner refuses a missing vvp before ngspice starts, as signoff refuses it in the
+       benches. What the case guarded, that outputs stuck at a known 0 do not read as a zero
+       count, is now shown with a planted patch (``tests/faults/cosim_outputs_stuck.patch``) whose
+       co-simulation drives 0 from time 0: the probe reads ``cosim_alive = 0``.
+     - ``tests/test_logic.py``, ten runs in a row with no hang
+   * - C2
+     - At tt the CSA's PMOS load gave 41.7 e of the 70.6 e, more than the input device.
+     - major
+     - The load is 12/4 um at gm/ID 6 instead of 8/1 um at 9.5, the lowest gm that the headroom
+       above amp allows at ss_cold. Degeneration with rppd gave 2 e less but made the operating
+       point fail at ss_cold. The noise bench prints the five largest contributors in e rms.
+       On the extracted core the load gives 38.8 e and the input device 46.4 e of 72.9 e at tt,
+       because the drawn input node carries 28 fF of wiring. The aim of about 60 e is not met.
+     - noise bench (``noise_*_e`` figures), rows ``enc`` and ``enc_typ``
+   * - C3
+     - A 5 ke hit peaked 18.6 % below the scaled 2400 e peak at ff_hot.
+     - major
+     - Simulation showed that the follower was not the cause: a sink of 3 uA instead of 1.45 uA
+       left the error at 20 %. The shaper's summing node moved by 35 mV on that hit, where R1 is
+       lowest, and the weak-inversion input pair compressed it. The shaper runs at twice the
+       current (6.8 uA tail, 4 uA folding sources), which doubles its loop gain.
+     - pulse bench, project row ``linearity_5ke`` (at most 5 % either way, every corner)
+   * - C4
+     - Only the trim bench drew mismatch, while matching decides whether amp keeps its range.
+     - major
+     - A short mismatch bench counts 5 hits after an isolated pulse and a short sub-threshold
+       flood, in 10 fixed-seed samples at ff_hot, and prints the baseline shift.
+     - mismatch bench, project row ``count_mismatch``
+   * - C5
+     - Once the discharge restores amp, the shaper swings 75 to 100 % of the pulse below rest,
+       80 to 130 ns after the hit, so the 125 ns train is untested where it matters most.
+     - major
+     - Listed for the next work: double-pulse resolution on transistors, the 125 ns train at
+       ss_cold and ff_hot, and a trial of the change that removes most of the undershoot.
+     - not covered yet (``signoff/pending``)
+   * - C6
+     - Trim codes are picked at 27 C and never checked at 0 C and 70 C.
+     - minor
+     - Listed for the next work: the trimmed threshold at both ends of the temperature range in
+       each trim sample.
+     - not covered yet (``signoff/pending``)
+   * - C7
+     - The 12-line counter readout is copied into the train, train125 and testmode benches.
+     - minor
+     - Listed for the next work: one tested readout script in ``measure/``.
+     - not covered yet (``signoff/pending``)

@@ -40,6 +40,46 @@ more. In 2 of 4 trim samples at tt the sink took more than the tail could give, 
 rail with no gain. The stacks now use 0.3/2 um devices, and all 30 samples keep a gain of 50 to
 60 uV/e.
 
+**CSA load noisier than the input device.** The 8/1 um load at gm/ID 9.5 gave 41.7 e of 70.6 e at
+tt, more than the input device, because its thermal noise adds straight to the input current. It is
+now 12/4 um at gm/ID 6, the lowest gm that the headroom above amp leaves at ss_cold. Degenerating it
+with rppd instead gave 2 e less but made the ss_cold operating point fail.
+
+## Drawn core
+
+Figures in this part are from the extracted core, in `signoff run signoff/core.toml` and
+`signoff sim signoff/thalpix.toml BENCH`, at the corner named.
+
+**Input coupled to fb and the injector through long tracks.** The first layout ran every net in
+one 141 um channel, and the input picked up 15 fF to fb and 12 fF to the injector's bottom plate.
+The gain read 186 uV/e and the discharge misfired. The input now runs on its own Metal2 buses
+beside the rails, and sensitive nets keep loud neighbours off the next track.
+
+**Discharge tail under-kicked.** The drawn dc carries about 10 fF of wiring, so the 1.5 um kick
+capacitor lifted it by 0.33 V of the 0.5 V the pair needs at ff_hot. The fixed sink then ran
+ahead of the pair, amp overshot by 90 mV and the residue reached 2.5 mV. The kick capacitor is
+now 2.4 um on a side, and the tail, the pair and the steering device sit together in one group.
+
+**Sink bias drooped at turn-on.** The sink gate and the edge of dis_b took charge from dg, which
+fell from 160 to 80 mV and took 20 ns to recover on its 0.1 uA diode. The sink lagged the pair
+and amp first moved the wrong way. The replica runs at 0.4 uA, with the diode's fingers equal to
+the sink's, and a 37 fF reservoir holds dg.
+
+**Krummenacher nodes carried charge from hit to hit.** A Metal3 track of fb two tracks from km,
+the Krummenacher sink gate, coupled 1.95 fF, and km takes about 0.5 us to settle, so each hit
+moved the sink for the next ones. The tail node kc carried 3 fF of wiring, whose charging current
+ran through the pair into the input. km now has a 15 fF capacitor, the nA nodes keep other
+signals four tracks away, and the tail sits between the pair's devices (kc wiring 1.5 fF).
+
+**Injector double-counted at ss_cold.** The bottom plate's track ran beside inj_b with 3 fF. At
+ss_cold the selector's PMOS holds the plate only weakly at 0.58 V, so the falling edge of inj_b
+kicked positive charge into the input and the testmode bench counted 8 of 4. The bottom plate
+now keeps switching tracks off its neighbours (0.85 fF left, all in the devices).
+
+**Clamping the pair's fb-side node made the discharge worse.** A clamp on dl between discharges,
+meant to start every discharge alike, loaded dis_b and moved the track assignment, and the
+discharge ended 14 to 26 mV off balance. It was taken out.
+
 ## Shaper and discriminator
 
 **MOS transconductor as Rf2.** A weak-inversion pair with a 30 nA tail is linear over only about
@@ -58,6 +98,10 @@ and 2.8 mV of offset sigma at tt.
 **Firing kicked the shaper output.** The hysteresis sink's node jumped and coupled 10 to 14 mV into
 the shaper through vb_disc. Its current is now steered between trim_n and vdd, and the kick is about
 2 mV.
+
+**Shaper compressed a 5 ke hit at ff_hot.** With a 3.4 uA tail the summing node moved by 35 mV on
+a 5 ke hit where R1 is lowest, and the weak-inversion pair cut the peak by 19 %. A follower sink
+of 3 uA changed nothing. The shaper runs at twice the current, and the error is 2 % or less.
 
 **Trim LSB spread over corners.** A periphery diode four times wider than the unit, together with
 the narrow-width effect in weak inversion, spread the LSB from 0.32 to 1.0 mV. The line is now four
@@ -91,3 +135,15 @@ because .ic clears the bistable fire latch for the transient only. The fixture h
 the noise bench clears the latch with a nodeset that every analysis uses, and both benches keep the
 threshold 72 mV above the rest level. The loop bench converges with no hint at all three corners.
 The channel's operating point stays sensitive to such hints, so a new hint is tried at every corner.
+
+**A test hung on a missing co-simulation file.** With a missing vvp, Icarus' bridge in ngspice
+deadlocks at random, so the test of a missing vvp passed once and hung once. The probe runner now
+refuses a missing vvp before ngspice starts, and a planted patch that holds the outputs at 0 stands
+for a co-simulation that never ran.
+
+**Operating points went to NaN.** From a zero start Newton can swing a node by kilovolts, and the
+kit's R3 resistor model then returns NaN, so about one operating point in ten failed after any
+small change, with no pattern. The options now have node damping and 1 TOhm from every node to
+ground, and the fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to
+gmin stepping (noopiter) also helped the operating point but broke the supply-ramp start of the
+power bench, so it is not used.
