@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: one mismatch sample's threshold at mid code, its trim code, and its threshold after trim."""
 
+import math
 import os
 import re
 import subprocess
@@ -9,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from calib.scurve import MID_CODE, pick_code  # noqa: E402
+from calib.scurve import CODES, MID_CODE, pick_code  # noqa: E402
+from measure.runtime import RuntimeLogError, cpu_seconds  # noqa: E402
 
 # The global threshold sits 72 mV above the shaper's designed rest level (vref_sh), about 1200 e.
 # Trim aims every pixel at 1200 e, as a calibration from S-curves in injected charge does, so
@@ -19,20 +21,42 @@ THRESHOLD_ABOVE = 0.072
 TARGET_E = 1200
 CHARGE_E = 2400
 
-# The gain pulse comes first with the threshold out of reach. Then rst holds the fire latch clear,
-# so a trip starts no discharge and the shaper stays at rest. Each scanned code gets a
-# segment: the code is set and vth jumps above the rest level, and after 0.2 us vth falls at
-# 60 mV/us through the window until hit rises. The discriminator's 10 ns delay lags the trip
-# by about 0.6 mV, nearly the same for every sample.
+# The first run starts with the gain pulse and the threshold out of reach. Then rst holds the
+# fire latch clear, so a trip starts no discharge and the shaper stays at rest, and vth falls
+# slowly through the trips. Approached from above, with hit low and the hysteresis off, a trip
+# is the level that a rising pulse must pass.
 GAIN_END = 0.4e-6
-SEGMENT = 2.4e-6
+PEAK_WINDOW = (50e-9, 0.25e-6)
+GRID = (45e-9, 135e-9, 1e-9)
 SETTLE = 0.2e-6
-RAMP = 2.0e-6
-WINDOW = (0.56, 0.44)
+TAIL = 50e-9
+
+# At 10 mV/us the discriminator lags vth by 0.3 to 0.5 mV at every code, and the LSB comes out
+# 0.4 % high. At 60 mV/us it lags by 1.8 mV at the mid code. Steps of 10 ns follow hit as it
+# starts to switch. With 20 ns steps one trip stopped with a time step too small.
+RATE = 10e3
+MAX_STEP = 10e-9
+
+# The first run looks for the mid-code trip within 32 mV of the rest level, and for the end codes
+# 32 and 31 steps away at any LSB up to 0.9 mV. One falling ramp finds all three. It starts at
+# code 0, and two flip-flops clocked by hit step the code to mid and then to 63. Each step raises
+# the threshold by 9 mV or more (at an LSB of 0.3 mV or more), so hit falls again.
+SPREAD = 0.032
+LSB_MAX = 0.9e-3
+LADDER = (0, MID_CODE, CODES - 1)
+
+# A code's trip must lie well below the last code's, by more than the hysteresis, or hit rose
+# twice for one code.
+STEP_MIN = 0.005
+
+# The second run knows where its trips lie and scans 4 mV either side. A run that drew another
+# mismatch sample moves the mid-code trip by millivolts.
+MARGIN = 0.004
+SAME_TRIP = 50e-6
 
 
-def segments(codes):
-    return [(code, GAIN_END + index * SEGMENT) for index, code in enumerate(codes)]
+class TrimError(Exception):
+    pass
 
 
 def pwl(points):
@@ -51,87 +75,268 @@ def channel():
     return "\n".join(lines)
 
 
-def deck(codes, supply):
-    """One run: the gain from a 2400 e pulse, then the trip level of vth at each code, as trip_0, trip_1, ..."""
-    top, bottom = WINDOW
-    vth = [(0, 0.8)]
-    bits = {bit: [(0, supply if MID_CODE >> bit & 1 else 0)] for bit in range(6)}
-    measures = []
-    for index, (code, start) in enumerate(segments(codes)):
-        # The code moves first and vth 50 ns later, with slow edges, to spare the time step when
-        # hit falls.
-        vth += [(start + 50e-9, vth[-1][1]), (start + 100e-9, top), (start + SETTLE, top), (start + SETTLE + RAMP, bottom)]
-        for bit, points in bits.items():
-            points += [(start, points[-1][1]), (start + 5e-9, supply if code >> bit & 1 else 0)]
-        measures.append(f"meas tran trip_{index} find v(scan_vth) when v(hit)={supply / 2} rise=1 "
-                        f"td={start + SETTLE:.6g} from={start + SETTLE:.6g} to={start + SETTLE + RAMP:.6g}")
-    end = segments(codes)[-1][1] + SEGMENT
-    sources = "\n".join(f"Vscan_code{bit} scan_code{bit} 0 {pwl(points)}" for bit, points in bits.items())
+def logical_lines(text):
+    """Netlist lines in lower case, continuations joined and comments dropped."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Each subcircuit's name and the words of its body's lines."""
+    blocks, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1:
+            name = words[1]
+            blocks[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name:
+            blocks[name].append(words)
+    return blocks
+
+
+def latch_probe(text):
+    """The fire latch node as the deck's top level reaches it, in the form that the core's netlist uses.
+
+    An extracted core is flat and names the node xcontrol_q. The schematic places the discharge
+    control as Xcontrol, whose latch node is q.
+    """
+    blocks = subcircuits(text)
+    if "core" not in blocks:
+        raise TrimError("the netlist holds no subcircuit core")
+    core = blocks["core"]
+    flat = any("xcontrol_q" in words[1:] for words in core)
+    nested = False
+    for words in core:
+        if words[0] == "xcontrol":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            nested = any("q" in device[1:] for device in blocks.get(model, []))
+    if flat and nested:
+        raise TrimError("the core holds both the net xcontrol_q and Xcontrol with its node q")
+    if flat:
+        return "xcore.xcontrol_q"
+    if nested:
+        return "xcore.xcontrol.q"
+    raise TrimError("the core holds neither the net xcontrol_q (extracted) nor Xcontrol with a node q "
+                    "(schematic), so the fire latch can't be cleared")
+
+
+def ladder_window():
+    """Top and bottom of the first run's ramp: code 0's highest trip and code 63's lowest."""
+    return (VREF_SH + SPREAD + (MID_CODE - LADDER[0]) * LSB_MAX,
+            VREF_SH - SPREAD - (LADDER[-1] - MID_CODE) * LSB_MAX)
+
+
+def head(rst, probe, header, netlist):
     # The fixture brings the channel's files again, and ngspice keeps the first definition of each
     # block, which is the netlist under sign-off.
     return f"""* thalpix trim sample
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
+.include {header}
+.include {netlist}
 .include {ROOT}/benches/fixture.spice
 {channel()}
-Vscan_vth scan_vth_source 0 {pwl(vth)}
+
+* The fixture's own threshold tracks sh and steps at t_base and t_set. One such step fell on a
+* trip and stopped a run with a time step too small, so it is held still.
+.param adaptive=0 t_base=0 t_set=0
+
 Rscan_vth scan_vth_source scan_vth 1k
 Cscan_vth scan_vth 0 10p
-{sources}
-Ihit 0 in pulse(0 {{384a/5n}} 50n 1n 1n 4n 1 1)
-Vrst rst 0 pwl(0 0 {GAIN_END - 50e-9:.6g} 0 {GAIN_END - 40e-9:.6g} {supply})
+Vrst rst 0 {rst}
 Vinj inj 0 0
-.ic v(xcore.xcontrol.q)=0
-.control
-save v(sh) v(hit) v(scan_vth)
-tran 0.5n {end:.6g} 0 1n
-meas tran rest find v(sh) at=45n
-meas tran peak max v(sh) from=50n to=0.25u
-let gain_uv_per_e = 1e6 * (peak - rest) / {CHARGE_E}
-print gain_uv_per_e
-{chr(10).join(measures)}
-rusage totalcputime
-.endc
-.end
+.ic v({probe})=0
+
+* The other pixels of a column load vb_trim with their unit gates. Without that load one pixel's
+* code step kicks the line by 8 mV, which takes about 10 us to settle.
+Cscan_column vb_trim 0 500p
 """
 
 
-def simulate(name, text):
+def control(end, measures):
+    lines = ["save v(sh) v(hit) v(scan_vth)", f"tran 1n {end:.6g} 0 {MAX_STEP:.6g}", *measures, "rusage totalcputime"]
+    return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def trip(index, supply, start, stop, rise=1):
+    return (f"meas tran trip_{index} find v(scan_vth) when v(hit)={supply / 2:.6g} rise={rise} "
+            f"td={start:.6g} from={start:.6g} to={stop:.6g}")
+
+
+def scan_deck(supply, probe, header, netlist):
+    """The first run: gain_uv_per_e, and the trips of the ladder's codes as trip_0, trip_1, trip_2."""
+    # Flat corners every nanosecond over the pulse keep the time step at 1 ns where the peak is
+    # found, because 20 ns steps put the peak 1 % high.
+    start, stop, step = GRID
+    grid = [(start + index * step, 0.8) for index in range(round((stop - start) / step) + 1)]
+    top, bottom = ladder_window()
+    ramp = GAIN_END + SETTLE
+    end = ramp + (top - bottom) / RATE
+    vth = [(0, 0.8), *grid, (GAIN_END + 50e-9, 0.8), (GAIN_END + 100e-9, top), (ramp, top), (end, bottom)]
+    rst = pwl([(0, 0), (GAIN_END - 50e-9, 0), (GAIN_END - 40e-9, supply)])
+
+    # The flip-flops stay reset through the kick that rst gives the shaper, which fires hit once.
+    arm = GAIN_END + 150e-9
+    first = LADDER[1] ^ LADDER[0]
+    drive = " ".join("scan_first_d" if first >> bit & 1 else "scan_second_d" for bit in range(6))
+    codes = " ".join(f"scan_code{bit}" for bit in range(6))
+    measures = [
+        "meas tran rest find v(sh) at=45n",
+        f"meas tran peak max v(sh) from={PEAK_WINDOW[0]:.6g} to={PEAK_WINDOW[1]:.6g}",
+        f"let gain_uv_per_e = 1e6 * (peak - rest) / {CHARGE_E}",
+        "print gain_uv_per_e",
+        *(trip(index, supply, ramp, end + TAIL, rise=index + 1) for index in range(len(LADDER))),
+    ]
+    return head(rst, probe, header, netlist) + f"""
+Vscan_vth scan_vth_source 0 {pwl(vth)}
+Ihit 0 in pulse(0 {{384a/5n}} 50n 1n 1n 4n 1 1)
+
+* code ladder
+Vscan_reset scan_reset 0 {pwl([(0, supply), (arm, supply), (arm + 5e-9, 0)])}
+Ascan_in [hit scan_reset] [scan_hit_d scan_reset_d] scan_adc
+Ascan_one scan_one_d scan_pullup
+Ascan_first scan_one_d scan_hit_d null scan_reset_d scan_first_d null scan_dff
+Ascan_second scan_first_d scan_hit_d null scan_reset_d scan_second_d null scan_dff
+Ascan_out [{drive}] [{codes}] scan_dac
+.model scan_adc adc_bridge in_low={supply / 2:.6g} in_high={supply / 2:.6g}
+.model scan_pullup d_pullup
+.model scan_dff d_dff
+.model scan_dac dac_bridge out_low=0 out_high={supply:.6g} out_undef={supply / 2:.6g} t_rise=5n t_fall=5n
+
+""" + control(end + TAIL, measures)
+
+
+def check_deck(segments, supply, probe, header, netlist):
+    """The second run: the trip of each (code, top, bottom) segment as trip_0, trip_1, ..."""
+    # No pulse comes, so rst holds the latch clear from the operating point on. The operating
+    # point has vth out of reach too, because one near a trip took three times the iterations.
+    vth = [(0, 0.8)]
+    bits = {bit: [(0, supply if segments[0][0] >> bit & 1 else 0)] for bit in range(6)}
+    measures = []
+    time = 0
+    for index, (code, top, bottom) in enumerate(segments):
+        # The code moves first and vth 50 ns later, with slow edges, to spare the time step when
+        # hit falls.
+        ramp = (top - bottom) / RATE
+        vth += [(time + 50e-9, vth[-1][1]), (time + 100e-9, top), (time + SETTLE, top), (time + SETTLE + ramp, bottom)]
+        if index:
+            for bit, points in bits.items():
+                points += [(time, points[-1][1]), (time + 5e-9, supply if code >> bit & 1 else 0)]
+        measures.append(trip(index, supply, time + SETTLE, time + SETTLE + ramp))
+        time += SETTLE + ramp + TAIL
+    sources = "\n".join(f"Vscan_code{bit} scan_code{bit} 0 {pwl(points)}" for bit, points in bits.items())
+    return head(f"{supply:.6g}", probe, header, netlist) + f"""
+Vscan_vth scan_vth_source 0 {pwl(vth)}
+Ihit 0 in 0
+{sources}
+
+""" + control(time, measures)
+
+
+TROUBLE = re.compile(r"^\s*fatal|too small|aborted|non-existent node", re.I | re.M)
+ERRORS = re.compile(r"^\s*error|failed!", re.I | re.M)
+MISSED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MissedTrip(TrimError):
+    pass
+
+
+def figures(log, names):
+    """The named figures from an ngspice log, each printed exactly once as 'name = number'."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(.*)$", log)
+        if len(lines) != 1:
+            raise TrimError(f"{name} is printed {len(lines)} times in the ngspice log")
+        match = re.match(rf"({NUMBER})(?:\s|$)", lines[0].strip())
+        if not match or not math.isfinite(float(match.group(1))):
+            raise TrimError(f"{name} = '{lines[0].strip()}' is no number")
+        found[name] = float(match.group(1))
+    return found
+
+
+def check_log(log, returncode, names):
+    """The figures of a finished ngspice run, or the reason why it failed."""
+    trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise TrimError(f"ngspice failed: {trouble[0]}")
+    missed = MISSED.findall(log)
+    if missed:
+        raise MissedTrip(f"ngspice found no {', '.join(missed)}")
+    errors = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if returncode or errors:
+        raise TrimError(f"ngspice failed: {errors[0] if errors else f'exit code {returncode}'}")
+    return figures(log, names)
+
+
+def simulate(name, text, names):
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.I) or "failed!" in line or re.search("too small|aborted", line, re.I)]
-    if done.returncode or bad:
-        raise SystemExit(f"trim: ngspice failed in {path}: {bad[:2] or done.returncode}")
-    figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
-    seconds = re.findall(r"(?m)^Total elapsed time \(seconds\) = (\S+)", log)
-    if not seconds:
-        raise SystemExit(f"trim: no CPU time in {path.with_suffix('.log')}")
-    return figures, float(seconds[-1])
+    try:
+        found = check_log(log, done.returncode, names)
+        seconds = cpu_seconds(folder / f"{name}.log")
+    except (TrimError, RuntimeLogError) as error:
+        raise type(error)(f"{path.name}: {error}") from error
+    return found, seconds
+
+
+def threshold_mv(trip):
+    """How far a pulse must rise above the rest level to fire, from the trip level of vth."""
+    return 1000 * (VREF_SH + THRESHOLD_ABOVE - trip)
+
+
+def pick(scan):
+    """The gain in V/e, the mid-code threshold and the LSB in mV, and the trim code, from the first run."""
+    low, mid, high = (scan[f"trip_{index}"] for index in range(len(LADDER)))
+    if not (low - mid > STEP_MIN and mid - high > STEP_MIN):
+        raise TrimError(f"trips at {low:.4f}, {mid:.4f} and {high:.4f} V for codes {LADDER}: each must lie "
+                        f"{STEP_MIN * 1000:g} mV or more below the last")
+    gain = scan["gain_uv_per_e"] * 1e-6
+    before = threshold_mv(mid)
+    lsb = (threshold_mv(high) - threshold_mv(low)) / (LADDER[-1] - LADDER[0])
+    return gain, before, lsb, pick_code(before, 1000 * TARGET_E * gain, lsb)
+
+
+def check_segments(mid, lsb, code):
+    """The second run's segments: the mid code again, then the trim code where its trip should lie."""
+    expected = mid - (code - MID_CODE) * lsb * 1e-3
+    return [(MID_CODE, mid + MARGIN, mid - MARGIN), (code, expected + MARGIN, expected - MARGIN)]
 
 
 def main():
     supply = float(os.environ["SIGNOFF_VDD"])
-    scan, first_seconds = simulate("scan", deck([MID_CODE, 0, 63], supply))
-    gain = scan["gain_uv_per_e"] * 1e-6
-    global_vth = VREF_SH + THRESHOLD_ABOVE
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    probe = latch_probe(Path(netlist).read_text())
 
-    # pulse threshold in mV: how far a pulse must rise above the rest level to fire
-    def threshold_mv(trip):
-        return 1000 * (global_vth - trip)
-
-    before = threshold_mv(scan["trip_0"])
-    lsb = (threshold_mv(scan["trip_2"]) - threshold_mv(scan["trip_1"])) / 63
-    code = pick_code(before, 1000 * TARGET_E * gain, lsb)
+    scan, first_seconds = simulate("scan", scan_deck(supply, probe, header, netlist),
+                                   ["gain_uv_per_e", *(f"trip_{index}" for index in range(len(LADDER)))])
+    gain, before, lsb, code = pick(scan)
 
     # The mid code comes first again, so a second run that drew another sample is caught.
-    check, second_seconds = simulate("trimmed", deck([MID_CODE, code], supply))
-    if abs(check["trip_0"] - scan["trip_0"]) > 50e-6:
-        raise SystemExit("trim: the second run drew another mismatch sample (mid-code trip moved)")
+    mid = scan["trip_1"]
+    try:
+        check, second_seconds = simulate("trimmed", check_deck(check_segments(mid, lsb, code), supply, probe, header, netlist),
+                                         ["trip_0", "trip_1"])
+    except MissedTrip as error:
+        raise TrimError(f"{error}: the mid code or code {code} did not trip within {MARGIN * 1000:g} mV of "
+                        "where the first run put it, so the second run may have drawn another mismatch sample") from error
+    if abs(check["trip_0"] - mid) > SAME_TRIP:
+        raise TrimError(f"the mid-code trip moved from {mid:.6f} to {check['trip_0']:.6f} V, "
+                        "so the second run drew another mismatch sample")
     after = threshold_mv(check["trip_1"])
 
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
@@ -145,4 +350,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (TrimError, RuntimeLogError, ValueError) as error:
+        sys.exit(f"trim: {error}")
