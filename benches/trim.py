@@ -52,6 +52,7 @@ STEP_MIN = 0.005
 # The second run knows where its trips lie and scans 4 mV either side. A run that drew another
 # mismatch sample moves the mid-code trip by millivolts.
 MARGIN = 0.004
+RESET = 0.01
 SAME_TRIP = 50e-6
 
 
@@ -224,9 +225,11 @@ def check_deck(segments, supply, probe, header, netlist):
     time = 0
     for index, (code, top, bottom) in enumerate(segments):
         # The code moves first and vth 50 ns later, with slow edges, to spare the time step when
-        # hit falls.
+        # hit falls. vth passes 10 mV above the window, because a trip only 4 mV below the last
+        # ramp's end lies within the hysteresis and hit would stay high.
         ramp = (top - bottom) / RATE
-        vth += [(time + 50e-9, vth[-1][1]), (time + 100e-9, top), (time + SETTLE, top), (time + SETTLE + ramp, bottom)]
+        vth += [(time + 50e-9, vth[-1][1]), (time + 100e-9, top + RESET), (time + 150e-9, top), (time + SETTLE, top),
+                (time + SETTLE + ramp, bottom)]
         if index:
             for bit, points in bits.items():
                 points += [(time, points[-1][1]), (time + 5e-9, supply if code >> bit & 1 else 0)]

@@ -55,6 +55,17 @@ def test_check_run_sets_each_segments_code_and_window():
     assert "Vrst rst 0 1.2\n" in text
 
 
+def test_check_run_lets_hit_fall_before_each_ramp():
+    # The trim code's trip may lie 4 mV under the mid code's ramp end, inside the 3 mV hysteresis.
+    segments = [(32, 0.502, 0.494), (27, 0.498, 0.490)]
+    text = trim.check_deck(segments, VDD, PROBE, "header.spice", "cells.spice")
+    vth = pwl_points(text, "Vscan_vth")
+    first_stop, second_start = windows(text)[0][2], windows(text)[1][1]
+    between = [level for time, level in vth if first_stop < time < second_start]
+    assert max(between) > 0.498 + 0.005
+    assert level(vth, second_start) == pytest.approx(0.498, abs=1e-9)
+
+
 def test_check_run_moves_the_code_before_vth():
     text = trim.check_deck([(32, 0.502, 0.494), (29, 0.5075, 0.4995)], VDD, PROBE, "header.spice", "cells.spice")
     vth = pwl_points(text, "Vscan_vth")
