@@ -175,7 +175,7 @@ def trip(index, supply, start, stop, rise=1):
 def scan_deck(supply, probe, header, netlist):
     """The first run: gain_uv_per_e, and the trips of the ladder's codes as trip_0, trip_1, trip_2."""
     # Flat corners every nanosecond over the pulse keep the time step at 1 ns where the peak is
-    # found, because 20 ns steps put the peak 1 % high.
+    # found, because 10 ns steps put the peak 1 % high.
     start, stop, step = GRID
     grid = [(start + index * step, 0.8) for index in range(round((stop - start) / step) + 1)]
     top, bottom = ladder_window()
