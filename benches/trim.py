@@ -31,11 +31,11 @@ GRID = (45e-9, 135e-9, 1e-9)
 SETTLE = 0.2e-6
 TAIL = 50e-9
 
-# At 10 mV/us the discriminator lags vth by 0.3 to 0.5 mV at every code, and the LSB comes out
-# 0.4 % high. At 60 mV/us it lags by 1.8 mV at the mid code. Steps of 10 ns follow hit as it
-# starts to switch. With 20 ns steps one trip stopped with a time step too small.
-RATE = 10e3
-MAX_STEP = 10e-9
+# At 40 mV/us the discriminator lags vth by 1.0 to 1.5 mV (more at high codes), which puts the
+# LSB 2 % high. Steps of 2.5 ns follow hit as it starts to switch. With 10 ns steps, 9 of 512
+# trips stopped with a time step too small, and with 2.5 ns none of 600.
+RATE = 40e3
+MAX_STEP = 2.5e-9
 
 # The first run looks for the mid-code trip within 32 mV of the rest level, and for the end codes
 # 32 and 31 steps away at any LSB up to 0.9 mV. One falling ramp finds all three. It starts at
@@ -175,7 +175,7 @@ def trip(index, supply, start, stop, rise=1):
 def scan_deck(supply, probe, header, netlist):
     """The first run: gain_uv_per_e, and the trips of the ladder's codes as trip_0, trip_1, trip_2."""
     # Flat corners every nanosecond over the pulse keep the time step at 1 ns where the peak is
-    # found, because 10 ns steps put the peak 1 % high.
+    # found, because 2.5 ns steps put the peak 0.5 % high.
     start, stop, step = GRID
     grid = [(start + index * step, 0.8) for index in range(round((stop - start) / step) + 1)]
     top, bottom = ladder_window()
