@@ -31,9 +31,9 @@ GRID = (45e-9, 135e-9, 1e-9)
 SETTLE = 0.2e-6
 TAIL = 50e-9
 
-# At 40 mV/us the discriminator lags vth by 1.0 to 1.5 mV (more at high codes), which puts the
-# LSB 2 % high. Steps of 2.5 ns follow hit as it starts to switch. With 10 ns steps, 9 of 512
-# trips stopped with a time step too small, and with 2.5 ns none of 600.
+# At 40 mV/us the discriminator lags vth by 1.1 mV at code 0 to 1.8 mV at code 63, which puts
+# the LSB about 1.8 % high. Steps of 2.5 ns follow hit as it starts to switch. With 10 ns steps
+# (at 10 mV/us) 9 of 512 trips stopped with a time step too small, and with 2.5 ns none of 600.
 RATE = 40e3
 MAX_STEP = 2.5e-9
 
