@@ -18,22 +18,24 @@ A ✗ marks a figure that misses a row holding at every corner. Stretch rows and
 
 | Figure | Limit | Unit | ss_hot | ff_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | Worst |
 |---|---|---|---|---|---|---|---|---|
-| noise.enc_e | enc: at most 150<br>enc_typ: at most 90 (stretch; tt) | e rms | 75.89 | 67.94 | 83.19 | 69.29 | 75.58 | 83.19 at ff_hot_low |
-| pulse.gain_uv_per_e | gain: at least 40 | uV/e | 49.95 | 61.43 | 51.19 | 59.61 | 53.52 | 49.95 at ss_hot |
+| noise.enc_e | enc: at most 150<br>enc_typ: at most 90 (stretch; tt) | e rms | 77.62 | 71.44 | 86.64 | 72.28 | 62.38 | 86.64 at ff_hot_low |
+| pulse.gain_uv_per_e | gain: at least 40 | uV/e | 51.93 | 62.89 | 54.25 | 61.42 | 66.16 | 51.93 at ss_hot |
 | train.count | function_tt: at least 20, at most 20 (tt)<br>count: at least 20, at most 20 | counts | 20 | 20 | 20 | 20 | 20 | 20 at ss_hot |
-| train.peak_dev_pct | pileup: at most 5 | % | 0.6907 | 0.09905 | 2.1 | 0.3523 | 3.615 | 3.615 at ff_hot_wcs |
-| testmode.count_error | testmode: at least 0, at most 0 | counts | 0 | 0 | 0 | 0 | 0 | 0 at ss_hot |
-| trim.thr_after_e | thr_spread_after: at most 40 (sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1216 | 1200 | 1216 | 1202 | 1211 | not judged |
-| trim.thr_before_e | thr_spread_before: no limit (stretch; sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1347 | 1126 | 1332 | 1153 | 1311 | not judged |
-| loop.pm_deg | pm: at least 55 | deg | 93.2 | 91.27 | 93.87 | failed | 90.39 | 90.39 at ff_hot_wcs (1 without a figure) |
-| loop.discharge_pm_deg | discharge_pm: at least 55 | deg | 75.86 | 69.75 | 69.87 | failed | 77.29 | 69.75 at ff_cold_low (1 without a figure) |
-| loop.shaper_pm_deg | shaper_pm: at least 55 | deg | 94.58 | 76.55 | 66.26 | failed | 90.29 | 66.26 at ff_hot_low (1 without a figure) |
-| testmode.testmode_peak_dev_pct | testmode_peak_dev_pct: at most 1 | % | 0.7291 | 0.2005 | 0.2614 | 0.2056 | 0.6591 | 0.7291 at ss_hot |
-| trim.trim_lsb_mv | trim_lsb_mv: at least 0.3, at most 0.9 | mV | 0.7356 | 0.5901 | 0.7327 | 0.6003 | 0.7429 | 0.7429 at ff_hot_wcs |
-| pulse.linearity_err_pct | no row |  | -3.041 | -14.15 | -18.37 | -4.134 | -4.73 | no limit |
-| pulse.discharge_margin_ns | no row |  | 15.61 | 12.17 | 8.181 | 12.8 | 26.75 | no limit |
-| train.residue_mv | no row |  | 0.0082 | 0.0289 | 0.4679 | 0.0484 | 0.0064 | no limit |
-| train.baseline_shift_mv | no row |  | -2.443 | 0.3081 | -16.87 | -1.851 | -16.49 | no limit |
+| train.peak_dev_pct | pileup: at most 5 | % | 1.24 | 0.1696 | 1.299 | 0.4748 | 25.31 ✗ | 25.31 at ff_hot_wcs |
+| testmode.count_error | testmode: at least 0, at most 0 | counts | 0 | 0 | -2 ✗ | 0 | 0 | -2 at ff_hot_low |
+| trim.thr_after_e | thr_spread_after: at most 40 (sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1201 | 1199 | 1205 | 1201 | 1195 | not judged |
+| trim.thr_before_e | thr_spread_before: no limit (stretch; sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1307 | 1104 | 1254 | 1119 | 1270 | not judged |
+| loop.pm_deg | pm: at least 55 | deg | 96.08 | 93.89 | 97.67 | 94.34 | 92.39 | 92.39 at ff_hot_wcs |
+| loop.discharge_pm_deg | discharge_pm: at least 55 | deg | 68.04 | 57.6 | 57.56 | 58.19 | 71.42 | 57.56 at ff_hot_low |
+| loop.shaper_pm_deg | shaper_pm: at least 55 | deg | 101.4 | 88.07 | 75.25 | 91.84 | 98 | 75.25 at ff_hot_low |
+| testmode.testmode_peak_dev_pct | testmode_peak_dev_pct: at most 1 | % | 0.4144 | 0.1138 | 0.05464 | 0.1136 | 1 ✗ | 1 at ff_hot_wcs |
+| trim.trim_lsb_mv | trim_lsb_mv: at least 0.3, at most 0.9 | mV | 0.7005 | 0.5588 | 0.6966 | 0.5698 | 0.7034 | 0.7034 at ff_hot_wcs |
+| pulse.linearity_err_pct | linearity_5ke: at least -5, at most 5 | % | -3.043 | -2.684 | -3.908 | -3.949 | -16.75 ✗ | -16.75 at ff_hot_wcs |
+| pulse.discharge_margin_ns | no row |  | 27.56 | 21.26 | 17.71 | 22.61 | -23.65 | no limit |
+| train.residue_mv | no row |  | 0.5822 | 1.009 | 1.277 | 0.4588 | 0.269 | no limit |
+| residue.residue_mv | no row |  | 0.4098 | 1.019 | 1.22 | 1.282 | 0.2111 | no limit |
+| train.baseline_shift_mv | no row |  | -7.935 | -4.503 | -23.73 | -5.519 | -29.78 | no limit |
+| residue.baseline_shift_mv | no row |  | -7.754 | -4.002 | -23.14 | -5.082 | -27.8 | no limit |
 
 ## Runs
 
@@ -41,25 +43,21 @@ Each cell is the CPU time that the bench printed (cpu_s), or shows that the run 
 
 | Bench | ss_hot | ff_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| noise | 12 s | 17 s | 9 s | 13 s | 12 s |
-| pulse | 29 s | 35 s | 32 s | 36 s | 37 s |
-| loop | 18 s | 27 s | 14 s | failed | 21 s |
-| testmode | 37 s | 37 s | 37 s | 43 s | 40 s |
-| trim | 68 s | 70 s | 64 s | 73 s | 74 s |
-| train | 122 s | 116 s | 113 s | 139 s | 129 s |
-| residue | failed | failed | failed | failed | failed |
+| noise | 11 s | 16 s | 15 s | 15 s | 16 s |
+| pulse | 40 s | 45 s | 49 s | 41 s | 41 s |
+| loop | 17 s | 24 s | 18 s | 22 s | 25 s |
+| testmode | 51 s | 57 s | 74 s | 47 s | 76 s |
+| trim | 30 s | 34 s | 37 s | 27 s | 41 s |
+| train | 157 s | 180 s | 147 s | 199 s | 175 s |
+| residue | 10 s | 10 s | 11 s | 13 s | 14 s |
 
-Failed runs:
+Misses:
 
-- residue at ss_hot: deck of bench residue: there is no file benches/residue.spice (`build/crossings/ss_hot/residue`)
-- residue at ff_cold_low: deck of bench residue: there is no file benches/residue.spice (`build/crossings/ff_cold_low/residue`)
-- residue at ff_hot_low: deck of bench residue: there is no file benches/residue.spice (`build/crossings/ff_hot_low/residue`)
-- loop at ss_cold_bcs: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 31 more; see build/crossings/ss_cold_bcs/loop/signoff/spec/loop/ss_cold_bcs/run.log (`build/crossings/ss_cold_bcs/loop`)
-- residue at ss_cold_bcs: deck of bench residue: there is no file benches/residue.spice (`build/crossings/ss_cold_bcs/residue`)
-- residue at ff_hot_wcs: deck of bench residue: there is no file benches/residue.spice (`build/crossings/ff_hot_wcs/residue`)
-
-No figure that the runs gave misses its row.
+- train.peak_dev_pct at ff_hot_wcs
+- testmode.count_error at ff_hot_low
+- testmode.testmode_peak_dev_pct at ff_hot_wcs
+- pulse.linearity_err_pct at ff_hot_wcs
 
 ## Source
 
-Made by `make crossings`, which runs `signoff sim crossings/thalpix.crossings.toml BENCH --corner CROSSING` for each bench and crossing (trim with `--samples 0`) and then this table's script. The figures come from the netlists that signoff sim reported: Schematic of core, shaper, disc, trimdac.
+Made by `make crossings`, which runs `signoff sim crossings/thalpix.crossings.toml BENCH --corner CROSSING` for each bench and crossing (trim with `--samples 0`) and then this table's script. The figures come from the netlists that signoff sim reported: Schematic of shaper, disc, trimdac (30 runs); Schematic of shaper (5 runs).
