@@ -23,7 +23,7 @@ tables:
 	$(PYTHON) sizing/gmid.py
 
 # main job: the 20-pulse train at tt, its count and a plot
-train: cosim
+train: cosim gds
 	$(SIGNOFF) sim signoff/thalpix.toml train --corner tt
 	$(PYTHON) benches/plot_train.py $(TRAIN)/train.txt doc/plots/train_tt.png
 

@@ -143,7 +143,7 @@ for a co-simulation that never ran.
 
 **Operating points went to NaN.** From a zero start Newton can swing a node by kilovolts, and the
 kit's R3 resistor model then returns NaN, so about one operating point in ten failed after any
-small change, with no pattern. The options now have node damping and 1 TOhm from every node to
-ground, and the fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to
-gmin stepping (noopiter) also helped the operating point but broke the supply-ramp start of the
-power bench, so it is not used.
+small change, with no pattern. The options now put 1 TOhm from every node to ground, and the
+fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to gmin stepping
+(noopiter) broke the supply-ramp start of the power bench, and node damping stopped one trim
+sample with a time step too small at a trip, so neither is used.
