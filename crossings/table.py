@@ -37,6 +37,7 @@ class Row:
     corners: tuple = ()
     samples: int = 0
     statistic: str = "worst"
+    at: bool = False
 
     @property
     def bench(self):
@@ -121,7 +122,8 @@ def load_config(path, root="."):
     rows = [Row(name=entry["name"], figure=entry["figure"].lower() if "figure" in entry else "", minimum=entry.get("min"),
                 maximum=entry.get("max"), unit=entry.get("unit", ""), about=entry.get("about", ""),
                 stretch=entry.get("stretch", False), corners=tuple(entry.get("corners", ())),
-                samples=entry.get("samples", 0), statistic=entry.get("statistic", "worst"))
+                samples=entry.get("samples", 0), statistic=entry.get("statistic", "worst"),
+                at=bool(entry.get("at")))
             for entry in data["spec"]]
     corners = {entry["name"]: Corner(entry["name"], entry.get("process", ""), entry.get("vdd"), entry.get("temp"),
                                      entry.get("res", ""), entry.get("cap", ""))
@@ -143,7 +145,7 @@ def _summary(text, run):
         run.error = text
 
 
-def _read_values(path, run, names):
+def _read_values(path, run, names, varied=()):
     if not path.is_file():
         raise CrossingError(f"{path}: no such file")
     with open(path, newline="") as stream:
@@ -156,6 +158,8 @@ def _read_values(path, run, names):
             value = float(value)
         except ValueError:
             raise CrossingError(f"{path}:{number}: unreadable line {','.join(line)!r}") from None
+        if name in varied and where.startswith(run.corner + " "):
+            continue
         if name not in names or where != run.corner:
             raise CrossingError(f"{path}:{number}: row {name!r} at {where!r} is not one of this run's")
         if math.isnan(value):
@@ -200,6 +204,9 @@ def read_run(folder, bench, corner, rows):
         raise CrossingError(f"{log_file}: the run ended with exit code {code!r}, yet signoff printed its end")
 
     names = {row.name for row in rows}
+    # A row with `at` runs its bench again at other supplies or temperatures. Those runs belong
+    # to the locked corners and are left out here.
+    varied = {row.name for row in rows if row.at}
     verdicts = {}
     summaries = 0
     for line in lines:
@@ -208,18 +215,22 @@ def read_run(folder, bench, corner, rows):
         elif match := re.fullmatch(r"row (\S+), (.+?)(?: on the schematic)?: .*", line):
             if match[1] not in names or match[2] not in STATUSES:
                 raise CrossingError(f"{log_file}: unreadable verdict {line!r}")
-            verdicts[match[1]] = match[2]
+            if match[1] not in varied:
+                verdicts[match[1]] = match[2]
         elif line.startswith(f"{bench} {corner}: "):
             summaries += 1
             _summary(line.removeprefix(f"{bench} {corner}: "), run)
+        elif varied and re.match(rf"{re.escape(bench)} {re.escape(corner)}( \w+=\S+)+: ", line):
+            continue
         else:
             raise CrossingError(f"{log_file}: unreadable line {line!r}")
     if summaries != 1 or not run.netlists:
         raise CrossingError(f"{log_file}: {summaries} summaries of the run where one was expected")
 
     spec = folder / "signoff" / "spec"
-    _read_values(spec / "values.csv", run, names)
-    run.statuses = _read_table(spec / "table.md", run, rows)
+    _read_values(spec / "values.csv", run, names, varied)
+    run.statuses = {name: status for name, status in _read_table(spec / "table.md", run, rows).items()
+                    if name not in varied}
     if verdicts != run.statuses:
         raise CrossingError(f"{folder}: the verdicts that signoff printed and its table.md disagree")
     if missing := [name for name, status in run.statuses.items() if status != "not measured" and name not in run.values]:

@@ -164,7 +164,8 @@ follows the drawn core (model, calibration, sequencer and datasheet) and are not
        each trim sample.
      - not covered yet (``signoff/pending``)
    * - C7
-     - The 12-line counter readout is copied into the train, train125 and testmode benches.
+     - The 12-line counter readout is copied into the train, train125 and testmode benches, and
+       now into the mismatch bench too.
      - minor
      - Listed for the next work: one tested readout script in ``measure/``.
      - not covered yet (``signoff/pending``)

@@ -102,3 +102,36 @@ def test_worst_in_both_orders(row):
     assert worst_cell(first, [row]) == f"{poor:g} at slow"
     assert worst_cell(second, [row]) == f"{poor:g} at fast"
     assert worst_cell(dict(reversed(second.items())), [row]) == f"{poor:g} at fast"
+
+
+def _add_varied_run(folder):
+    """An extra run of the pulse bench at a lower supply, as a row with `at` makes signoff sim print."""
+    pulse = folder / "fast" / "pulse"
+    log = (pulse / "sim.log").read_text().splitlines()
+    log[1:1] = ["pulse fast vdd=1.08: gain_uv_per_e=37.0, linearity_err_pct=-20.5, cpu_s=30.1",
+                "row gain_low_supply, missed on the schematic: 37 uV/e (at least 40) at fast vdd=1.08; 1 values from 37 to 37"]
+    (pulse / "sim.log").write_text("\n".join(log) + "\n")
+    with open(pulse / "signoff" / "spec" / "values.csv", "a") as stream:
+        stream.write("gain_low_supply,fast vdd=1.08,37.0,uV/e,schematic\n")
+    with open(pulse / "signoff" / "spec" / "table.md", "a") as stream:
+        stream.write("| gain at the low supply | at least 40 | 37 | uV/e | fast vdd=1.08 | 37 | 37 | missed on the schematic |\n")
+
+
+def test_runs_of_a_row_with_at_are_left_out(copy, tmp_path):
+    _add_varied_run(copy)
+    config = tmp_path / "varied.toml"
+    config.write_text(f'include = "{CASES / "config.toml"}"\n\n[[spec]]\nname = "gain_low_supply"\n'
+                      'figure = "pulse.gain_uv_per_e"\nmin = 40\nunit = "uV/e"\ncorners = ["tt"]\n'
+                      'at = {vdd = 1.08}\nabout = "gain at the low supply"\n')
+    rows, _ = load_config(config, CASES)
+    run = read_run(copy / "fast" / "pulse", "pulse", "fast", rows)
+    assert run.figures["gain_uv_per_e"] == "38.5"
+    assert run.values == {"gain": (38.5, "schematic")}
+    assert run.statuses == {"gain": "missed"}
+
+
+def test_an_unknown_varied_run_fails(copy):
+    _add_varied_run(copy)
+    rows, _ = load_config("config.toml", CASES)
+    with pytest.raises(CrossingError, match="unreadable"):
+        read_run(copy / "fast" / "pulse", "pulse", "fast", rows)
