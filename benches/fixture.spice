@@ -42,10 +42,9 @@ Csensor in 0 100f
 
 * The shaper's resistors are the kit's R3 model, which goes to NaN when Newton swings their
 * ends far apart, and then no operating point is found. Their DC point is known exactly, with
-* sum and every tap of Rf2 at vref_sh, so Newton starts there, and amp starts at vref, where
-* the Krummenacher holds it.
+* sum and every tap of Rf2 at vref_sh, so Newton starts there.
 .nodeset v(sh)={vref_sh_level} v(xshaper.sum)={vref_sh_level} v(xshaper.rf1)={vref_sh_level}
-+ v(xshaper.rf2)={vref_sh_level} v(xshaper.rf3)={vref_sh_level} v(amp)={vref_level}
++ v(xshaper.rf2)={vref_sh_level} v(xshaper.rf3)={vref_sh_level}
 
 * threshold
 * The bench holds the shaper's rest level until t_base and, with adaptive = 1, the peak of an

@@ -20,9 +20,9 @@ Vdis dis 0 0
 Vrst rst 0 0
 Vinj inj 0 0
 
-* AC analyses start from an operating point alone, so the latch is cleared by a nodeset. The
-* charge loop is open here, so fb starts at the Krummenacher's balance as amp does.
-.nodeset v(xcore.xcontrol.q)=0 v(fb)={vref_level}
+* AC analyses start from an operating point alone, so the latch is cleared by a nodeset, and
+* amp starts at the Krummenacher's balance.
+.nodeset v(xcore.xcontrol.q)=0 v(amp)={vref_level} v(fb)={vref_level}
 
 .control
 save v(amp) v(fb) v(sh) v(shaper_fb) i(vcharge) i(vshaper) v(vdd)

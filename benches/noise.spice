@@ -10,8 +10,9 @@ Ihit 0 in pulse(0 {q_hit/5n} {t_hit} 1n 1n 4n 1 1) ac 1
 Vrst rst 0 0
 Vinj inj 0 0
 
-* The latch is bistable, so every operating point, .noise as well as the transient, starts it cleared.
-.nodeset v(xcore.xcontrol.q)=0
+* The latch is bistable, so every operating point, .noise as well as the transient, starts it
+* cleared, and amp starts at the Krummenacher's balance.
+.nodeset v(xcore.xcontrol.q)=0 v(amp)={vref_level}
 
 .control
 save v(sh)
