@@ -34,38 +34,45 @@ core, with the shaper, discriminator and trim DAC on the schematic, at tt (1.2 V
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| ENC with 100 fF (e rms) | 150 max, 90 stretch at tt | ENC_TT | ENC_SS | ENC_FF | noise |
-| Charge gain at the shaper peak (uV/e) | 40 min | GAIN_TT | GAIN_SS | GAIN_FF | pulse |
+| ENC with 100 fF (e rms) | 150 max, 90 stretch at tt | 72.9 | 65.4 | 88.4 | noise |
+| Charge gain at the shaper peak (uV/e) | 40 min | 59.3 | 57.7 | 57.5 | pulse |
 | 20 pulses of 2400 e at 250 ns, counted | 20 | 20 | 20 | 20 | train |
-| Largest peak deviation in that train (%) | 5 max | PILE_TT | PILE_SS | PILE_FF | train |
-| 20 pulses at 125 ns, counted (stretch) | 20 | T125 | | | train125 |
+| Largest peak deviation in that train (%) | 5 max | 1.33 | 1.33 | 3.04 | train |
+| 20 pulses at 125 ns, counted (stretch) | 20 | 20 | | | train125 |
 | Test mode, injections less counts | 0 | 0 | 0 | 0 | testmode |
-| CSA loop phase margin (deg) | 55 min | PM_TT | PM_SS | PM_FF | loop |
-| CSA loop margin, discharge on (deg) | 55 min | DPM_TT | DPM_SS | DPM_FF | loop |
-| Shaper loop margin (deg) | 55 min | SPM_TT | SPM_SS | SPM_FF | loop |
-| Start-up from the supply ramp (us) | 100 max | SU_TT | SU_SS | SU_FF | power |
-| Idle power (uW) | 40 max at tt | PW_TT | PW_SS | PW_FF | power |
-| 5 ke peak against the 2400 e peak scaled (%) | 5 either way | LIN_TT | LIN_SS | LIN_FF | pulse |
-| Threshold dispersion after trim (e rms, 30 samples) | 40 max | TRIM_AFTER | | | trim |
-| Threshold dispersion before trim (e rms, reported) | | TRIM_BEFORE | | | trim |
-| 5 hits after a short flood, 10 mismatch samples, counted | 5 | | | MM_COUNT | mismatch |
+| CSA loop phase margin (deg) | 55 min | 92.8 | 93.3 | 93.6 | loop |
+| CSA loop margin, discharge on (deg) | 55 min | 64.3 | 71.3 | 58.8 | loop |
+| Shaper loop margin (deg) | 55 min | 99.7 | 85.6 | 76.4 | loop |
+| Start-up from the supply ramp (us) | 100 max | 8.6 | 10.4 | 7.7 | power |
+| Idle power (uW) | 40 max at tt | 29.0 |  |  | power |
+| 5 ke peak against the 2400 e peak scaled (%) | 5 either way | -0.6 | -2.1 | -1.8 | pulse |
+| Threshold dispersion after trim (e rms, 30 samples) | 40 max | 4.8 | | | trim |
+| Threshold dispersion before trim (e rms, reported) | | 68.4 | | | trim |
+| 5 hits after a short flood, 10 mismatch samples, counted | 5 | | | 5 | mismatch |
 
-The trim rows come from the 30 fixed-seed mismatch samples of the same run, at tt. The last row,
-5 ke linearity, and two more rows are the project's own: one `fired` edge for a fire input that
-chatters (chatter bench), and an injected peak within 1 % of the first injection's (testmode bench,
-TMD_TT / TMD_SS / TMD_FF %).
+The trim rows come from the 30 fixed-seed mismatch samples of the same run, at tt. The 5 ke row and
+the mismatch count are the project's own rows, and so are three more. 5 ke linearity also holds with
+fast transistors and fast passives at 1.08 V (-2.7 % at 0 C, -3.9 % at 70 C), a fire input that
+chatters gives one `fired` edge (chatter bench), and an injected peak lies within 1 % of the first
+injection's (testmode bench, 0.23 / 0.39 / 0.07 %).
 
 In the 10 mismatch samples at ff_hot every sample counts its 5 hits, but amp's rest after the first
-discharge lies MM_SHIFT mV from the Krummenacher's, against -27 mV on nominal devices, because the
-two pairs' offsets differ. In the train at the three corners, amp's level before a hit changes by at
-most TRAIN_RES mV from one hit to the next, so no charge piles up on Cf.
+discharge lies between -54 and +24 mV from the Krummenacher's, against -28 mV on nominal devices,
+because the two pairs' offsets differ. In the train at the three corners, amp's level before a hit
+changes by at most 0.26 mV from one hit to the next, so no charge piles up on Cf.
 
 The core's own row, in `signoff/core.toml`, drives fire from the bench and needs amp's level before a
-hit to change by 0.5 mV at most from one hit to the next: RES_TT / RES_SS / RES_FF mV.
+hit to change by 0.5 mV at most from one hit to the next: 0.25 / 0.21 / 0.26 mV.
 
-The noise bench prints the five largest contributors. At tt the CSA's input device gives NZ_IN e and
-its load NZ_LOAD e of ENC_TT e. The drawn input node carries 28 fF of wiring, so the project's aim of
+The noise bench prints the five largest contributors. At tt the CSA's input device gives 46.4 e and
+its load 38.8 e of 72.9 e. The drawn input node carries 28 fF of wiring, so the project's aim of
 about 60 e is not met on the extracted core.
+
+In that run the train, the 125 ns train and a mismatch sample took up to 189, 188 and 86
+CPU-seconds, with eight simulations sharing the machine, which is over the budgets of 3 minutes a run
+and 1 minute a sample. With four or five simulations at a time (`signoff sim`) the train took 138 to
+167 and a mismatch sample 42 to 57 CPU-seconds. A trim sample takes 31 to 46 CPU-seconds, and
+`.ci/run` took 12 minutes on 8 cores.
 
 The model, the S-curve fit, the test sequencer, the logic flow and the datasheet are not built yet,
 so their rows are open. `signoff/pending` lists every open item with its reason, among them the two
@@ -85,7 +92,7 @@ every configuration in `signoff/`:
 
 Before the corners count as closed, every block's shortest bench runs once at the five crossings of
 the specification's ranges that the locked corners leave out. CI does not start them. They end by
-rewriting `doc/crossings.md`, whose last run on the extracted core took CROSS_CPU CPU-minutes:
+rewriting `doc/crossings.md`, whose last run on the extracted core took 38 CPU-minutes:
 
     make crossings
 

@@ -18,7 +18,7 @@ A ✗ marks a figure that misses a row holding at every corner. Stretch rows and
 
 | Figure | Limit | Unit | ss_hot | ff_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | Worst |
 |---|---|---|---|---|---|---|---|---|
-| noise.enc_e | enc: at most 150<br>enc_typ: at most 90 (stretch; tt) | e rms | 77.62 | 71.42 | 86.64 | failed | 62.38 | 86.64 at ff_hot_low (1 without a figure) |
+| noise.enc_e | enc: at most 150<br>enc_typ: at most 90 (stretch; tt) | e rms | 77.62 | 71.44 | 86.64 | 72.28 | 62.38 | 86.64 at ff_hot_low |
 | pulse.gain_uv_per_e | gain: at least 40 | uV/e | 51.93 | 62.89 | 54.25 | 61.42 | 66.14 | 51.93 at ss_hot |
 | train.count | function_tt: at least 20, at most 20 (tt)<br>count: at least 20, at most 20 | counts | 20 | 20 | 20 | 20 | 20 | 20 at ss_hot |
 | train.peak_dev_pct | pileup: at most 5 | % | 1.24 | 0.1696 | 1.299 | 0.5373 | 25.31 ✗ | 25.31 at ff_hot_wcs |
@@ -43,17 +43,13 @@ Each cell is the CPU time that the bench printed (cpu_s), or shows that the run 
 
 | Bench | ss_hot | ff_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| noise | 14 s | 19 s | 14 s | failed | 16 s |
+| noise | 13 s | 18 s | 13 s | 18 s | 18 s |
 | pulse | 50 s | 42 s | 36 s | 50 s | 49 s |
 | loop | 22 s | 31 s | 22 s | 22 s | 23 s |
 | testmode | 61 s | 55 s | 65 s | 61 s | 67 s |
 | trim | 32 s | 27 s | 30 s | 32 s | 37 s |
 | train | 149 s | 155 s | 164 s | 192 s | 179 s |
 | residue | 12 s | 10 s | 11 s | 13 s | 15 s |
-
-Failed runs:
-
-- noise at ss_cold_bcs: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/crossings/ss_cold_bcs/noise/signoff/spec/noise/ss_cold_bcs/run.log (`build/crossings/ss_cold_bcs/noise`)
 
 Misses:
 
