@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from calib.scurve import CODES, MID_CODE, pick_code  # noqa: E402
+from measure.netlist import logical_lines  # noqa: E402
 from measure.runtime import RuntimeLogError, cpu_seconds  # noqa: E402
 
 # The global threshold sits 72 mV above the shaper's designed rest level (vref_sh), about 1200 e.
@@ -76,24 +77,10 @@ def channel():
     return "\n".join(lines)
 
 
-def logical_lines(text):
-    """Netlist lines in lower case, continuations joined and comments dropped."""
-    lines = []
-    for line in text.lower().splitlines():
-        line = line.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text):
     """Each subcircuit's name and the words of its body's lines."""
     blocks, name = {}, None
-    for line in logical_lines(text):
+    for line in logical_lines(text.lower()):
         words = line.split()
         if words[0] == ".subckt" and len(words) > 1:
             name = words[1]

@@ -8,6 +8,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.netlist import logical_lines  # noqa: E402
+
 LINE = re.compile(r"^(\S[^=]*?)\s*=\s*(\S+)\s*$")
 PREFIX = "onoise_total_"
 
@@ -58,17 +61,6 @@ def devices(vectors):
     return totals
 
 
-def _lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return joined
-
-
 def _device(words):
     """(model, terminals, w, l) of a kit device line, or None for an instance of another subcircuit."""
     params = dict(word.split("=", 1) for word in words if "=" in word)
@@ -85,7 +77,7 @@ def _subcircuits(path, found=None):
         raise NoiseDumpError(f"{path}: no such file")
     found = {} if found is None else found
     current = None
-    for line in _lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         key = words[0].lower()
         if key == ".include":
