@@ -1,13 +1,14 @@
 import re
 from pathlib import Path
 
+from measure.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def instances(text):
-    """Instance name to its words, continuation lines joined, comments dropped."""
-    joined = re.sub(r"\n\+", " ", "\n".join(line for line in text.splitlines() if not line.startswith("*")))
-    return {line.split()[0].lower(): line.split()[1:] for line in joined.splitlines() if line[:1] in ("x", "X")}
+    """Instance name to its words."""
+    return {line.split()[0].lower(): line.split()[1:] for line in logical_lines(text) if line[0] in "xX"}
 
 
 def channel_subckt():
