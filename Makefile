@@ -71,3 +71,40 @@ $(CROSSING_DIR)/%/sim.rc:
 	bench=$(notdir $*); corner=$(patsubst %/,%,$(dir $*)); \
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 --out $(@D)/signoff \
 	  $$([ $$bench = trim ] && echo --samples 0) > $(@D)/sim.log 2>&1; echo $$? > $@
+
+# Records too long for CI: pairs of hits at spacings from 40 to 250 ns on the extracted core,
+# at the three corners, three simulations at a time.
+RECORDS_CONFIG := records/thalpix.records.toml
+RECORD_CORNERS := tt ss_cold ff_hot
+PAIRS_DIR      := $(BUILD)/pairs
+
+.PHONY: pairs pair-runs undershoot-trial
+
+pairs: cosim gds
+	rm -rf $(PAIRS_DIR)
+	$(MAKE) --no-print-directory -j3 pair-runs
+	$(PYTHON) measure/pairs.py table $(PAIRS_DIR) --corners $(RECORD_CORNERS) --command "make pairs" \
+	  --output doc/pairs.md --plot doc/plots/pairs.png
+
+pair-runs: $(foreach corner,$(RECORD_CORNERS),$(PAIRS_DIR)/$(corner).log)
+
+# signoff refuses a run folder that holds files of its own, so each log lies beside its folder.
+$(PAIRS_DIR)/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(RECORDS_CONFIG) pairs --corner $* -j 1 --out $(PAIRS_DIR)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+# The shaper's reset during the discharge, tried on a copy of the sources at tt and ss_cold.
+TRIAL_DIR := $(BUILD)/trial
+
+undershoot-trial: gds
+	rm -rf $(TRIAL_DIR)
+	mkdir -p $(TRIAL_DIR)/copy/build
+	cp -r Makefile circuit benches measure signoff records $(TRIAL_DIR)/copy
+	cp -r $(BUILD)/gds $(TRIAL_DIR)/copy/build
+	cd $(TRIAL_DIR)/copy && patch -p1 -i records/trials/shaper_reset.patch
+	for corner in tt ss_cold; do \
+	  (cd $(TRIAL_DIR)/copy && $(SIGNOFF) sim $(RECORDS_CONFIG) pairs --corner $$corner -j 1 --out $(abspath $(TRIAL_DIR))/$$corner \
+	    > $(abspath $(TRIAL_DIR))/$$corner.log 2>&1) & \
+	done; wait
+	grep -h "^pairs " $(TRIAL_DIR)/tt.log $(TRIAL_DIR)/ss_cold.log

@@ -30,6 +30,7 @@ GAIN_END = 0.4e-6
 PEAK_WINDOW = (50e-9, 0.25e-6)
 GRID = (45e-9, 135e-9, 1e-9)
 SETTLE = 0.2e-6
+FIRST_SETTLE = 0.1e-6
 TAIL = 50e-9
 
 # At 40 mV/us the discriminator lags vth by 1.1 mV at code 0 to 1.8 mV at code 63, which puts
@@ -51,10 +52,15 @@ LADDER = (0, MID_CODE, CODES - 1)
 STEP_MIN = 0.005
 
 # The second run knows where its trips lie and scans 4 mV either side. A run that drew another
-# mismatch sample moves the mid-code trip by millivolts.
+# mismatch sample moves the mid-code trip by millivolts. A ramp that starts only 1 mV above the
+# trip moves it by 0.5 mV, because the discriminator has not yet settled from the reset step.
 MARGIN = 0.004
 RESET = 0.01
 SAME_TRIP = 50e-6
+
+# The ends of the specification's temperature range. At tt a trimmed trip moved by about 1 mV
+# between them, well inside the 4 mV window.
+TEMPERATURES = (0, 70)
 
 
 class TrimError(Exception):
@@ -149,14 +155,22 @@ Cscan_column vb_trim 0 500p
 """
 
 
-def control(end, measures):
-    lines = ["save v(sh) v(hit) v(scan_vth)", f"tran 1n {end:.6g} 0 {MAX_STEP:.6g}", *measures, "rusage totalcputime"]
+def control(end, measures, reruns=()):
+    """The run to `end` with its measures, then each (temperature, end, measures) rerun of the same circuit."""
+    lines = ["save v(sh) v(hit) v(scan_vth)", f"tran 1n {end:.6g} 0 {MAX_STEP:.6g}", *measures]
+    for temperature, rerun_end, rerun_measures in reruns:
+        lines += [f"option temp={temperature:g}", f"tran 1n {rerun_end:.6g} 0 {MAX_STEP:.6g}", *rerun_measures]
+    lines.append("rusage totalcputime")
     return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def trip(index, supply, start, stop, rise=1):
     return (f"meas tran trip_{index} find v(scan_vth) when v(hit)={supply / 2:.6g} rise={rise} "
             f"td={start:.6g} from={start:.6g} to={stop:.6g}")
+
+
+def hot_cold_name(temperature):
+    return f"trip_at_{temperature:g}c"
 
 
 def scan_deck(supply, probe, header, netlist):
@@ -202,8 +216,12 @@ Ascan_out [{drive}] [{codes}] scan_dac
 """ + control(end + TAIL, measures)
 
 
-def check_deck(segments, supply, probe, header, netlist):
-    """The second run: the trip of each (code, top, bottom) segment as trip_0, trip_1, ..."""
+def check_deck(segments, supply, probe, header, netlist, temperatures=()):
+    """The second run: the trip of each (code, top, bottom) segment as trip_0, trip_1, ...
+
+    The first segment runs again at each of the temperatures, with the same codes and, in the same
+    ngspice run, the same mismatch, and its trip comes out as trip_at_0c, trip_at_70c, ...
+    """
     # No pulse comes, so rst holds the latch clear from the operating point on. The operating
     # point has vth out of reach too, because one near a trip took three times the iterations.
     vth = [(0, 0.8)]
@@ -214,21 +232,26 @@ def check_deck(segments, supply, probe, header, netlist):
         # The code moves first and vth 50 ns later, with slow edges, to spare the time step when
         # hit falls. vth passes 10 mV above the window, because a trip only 4 mV below the last
         # ramp's end lies within the hysteresis and hit would stay high.
+        # The first code is set from the operating point, so its ramp can start sooner.
         ramp = (top - bottom) / RATE
-        vth += [(time + 50e-9, vth[-1][1]), (time + 100e-9, top + RESET), (time + 150e-9, top), (time + SETTLE, top),
-                (time + SETTLE + ramp, bottom)]
+        settle = SETTLE if index else FIRST_SETTLE
+        vth += [(time + settle / 4, vth[-1][1]), (time + settle / 2, top + RESET), (time + 3 * settle / 4, top),
+                (time + settle, top), (time + settle + ramp, bottom)]
         if index:
             for bit, points in bits.items():
                 points += [(time, points[-1][1]), (time + 5e-9, supply if code >> bit & 1 else 0)]
-        measures.append(trip(index, supply, time + SETTLE, time + SETTLE + ramp))
-        time += SETTLE + ramp + TAIL
+        measures.append(trip(index, supply, time + settle, time + settle + ramp))
+        time += settle + ramp + TAIL
+        if not index:
+            first = (time - TAIL, measures[0].replace("trip_0 ", "{name} ", 1))
+    reruns = [(temperature, first[0], [first[1].format(name=hot_cold_name(temperature))]) for temperature in temperatures]
     sources = "\n".join(f"Vscan_code{bit} scan_code{bit} 0 {pwl(points)}" for bit, points in bits.items())
     return head(f"{supply:.6g}", probe, header, netlist) + f"""
 Vscan_vth scan_vth_source 0 {pwl(vth)}
 Ihit 0 in 0
 {sources}
 
-""" + control(time, measures)
+""" + control(time, measures, reruns)
 
 
 TROUBLE = re.compile(r"^\s*fatal|too small|aborted|non-existent node", re.I | re.M)
@@ -302,9 +325,9 @@ def pick(scan):
 
 
 def check_segments(mid, lsb, code):
-    """The second run's segments: the mid code again, then the trim code where its trip should lie."""
+    """The second run's segments: the trim code where its trip should lie, then the mid code again."""
     expected = mid - (code - MID_CODE) * lsb * 1e-3
-    return [(MID_CODE, mid + MARGIN, mid - MARGIN), (code, expected + MARGIN, expected - MARGIN)]
+    return [(code, expected + MARGIN, expected - MARGIN), (MID_CODE, mid + MARGIN, mid - MARGIN)]
 
 
 def main():
@@ -316,18 +339,23 @@ def main():
                                    ["gain_uv_per_e", *(f"trip_{index}" for index in range(len(LADDER)))])
     gain, before, lsb, code = pick(scan)
 
-    # The mid code comes first again, so a second run that drew another sample is caught.
+    # The mid code runs again after the trim code, so a second run that drew another sample is
+    # caught. The trim code runs once more at each end of the temperature range, with the codes
+    # picked here. Those thresholds are given in electrons at this run's gain, because a gain
+    # pulse at each temperature would take the sample over its minute.
     mid = scan["trip_1"]
     try:
-        check, second_seconds = simulate("trimmed", check_deck(check_segments(mid, lsb, code), supply, probe, header, netlist),
-                                         ["trip_0", "trip_1"])
+        check, second_seconds = simulate("trimmed", check_deck(check_segments(mid, lsb, code), supply, probe, header, netlist,
+                                                               TEMPERATURES),
+                                         ["trip_0", "trip_1", *map(hot_cold_name, TEMPERATURES)])
     except MissedTrip as error:
-        raise TrimError(f"{error}: the mid code or code {code} did not trip within {MARGIN * 1000:g} mV of "
+        raise TrimError(f"{error}: code {code} or the mid code did not trip within {MARGIN * 1000:g} mV of "
                         "where the first run put it, so the second run may have drawn another mismatch sample") from error
-    if abs(check["trip_0"] - mid) > SAME_TRIP:
-        raise TrimError(f"the mid-code trip moved from {mid:.6f} to {check['trip_0']:.6f} V, "
+    if abs(check["trip_1"] - mid) > SAME_TRIP:
+        raise TrimError(f"the mid-code trip moved from {mid:.6f} to {check['trip_1']:.6f} V, "
                         "so the second run drew another mismatch sample")
-    after = threshold_mv(check["trip_1"])
+    after = threshold_mv(check["trip_0"])
+    drifted = {temperature: threshold_mv(check[hot_cold_name(temperature)]) for temperature in TEMPERATURES}
 
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
     print(f"thr_before_mv = {before:.4f}")
@@ -336,6 +364,9 @@ def main():
     print(f"trim_code = {code}")
     print(f"thr_after_mv = {after:.4f}")
     print(f"thr_after_e = {after * 1e-3 / gain:.3f}")
+    for temperature, threshold in drifted.items():
+        print(f"thr_after_{temperature:g}c_mv = {threshold:.4f}")
+        print(f"thr_after_{temperature:g}c_e = {threshold * 1e-3 / gain:.3f}")
     print(f"cpu_s = {first_seconds + second_seconds:.3f}")
 
 

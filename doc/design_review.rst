@@ -160,9 +160,10 @@ follows the drawn core (model, calibration, sequencer and datasheet) and are not
    * - C6
      - Trim codes are picked at 27 C and never checked at 0 C and 70 C.
      - minor
-     - Listed for the next work: the trimmed threshold at both ends of the temperature range in
-       each trim sample.
-     - not covered yet (``signoff/pending``)
+     - Each trim sample runs its trim code again at 0 C and 70 C in the same ngspice run, so with
+       the same mismatch, and converts the thresholds at its 27 C gain. A gain pulse at each
+       temperature would take the sample over its minute.
+     - trim bench, stretch rows ``thr_spread_after_0c`` and ``thr_spread_after_70c``
    * - C7
      - The 12-line counter readout is copied into the train, train125 and testmode benches, and
        now into the mismatch bench too.

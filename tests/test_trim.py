@@ -76,6 +76,35 @@ def test_check_run_moves_the_code_before_vth():
     assert code_moved < vth_moved
 
 
+def reruns(text):
+    """Each rerun's temperature, its end time and its measure lines, from the control block."""
+    control = text[text.index(".control"):]
+    parts = re.split(r"^option temp=(\S+)\n", control, flags=re.M)[1:]
+    found = []
+    for temperature, body in zip(parts[::2], parts[1::2]):
+        end = float(re.match(r"tran 1n (\S+) 0 ", body).group(1))
+        found.append((float(temperature), end, re.findall(r"^meas .*$", body, re.M)))
+    return found
+
+
+def test_check_run_repeats_the_first_segment_at_each_temperature():
+    segments = [(27, 0.504, 0.496), (32, 0.501, 0.493)]
+    text = trim.check_deck(segments, VDD, PROBE, "header.spice", "cells.spice", (0, 70))
+    rise, start, stop = windows(text)[0]
+    assert [(temperature, len(lines)) for temperature, _, lines in reruns(text)] == [(0, 1), (70, 1)]
+    for temperature, end, (line,) in reruns(text):
+        assert line.startswith(f"meas tran trip_at_{temperature:g}c find v(scan_vth) when v(hit)=0.6 rise=1 ")
+        assert f"from={start:.6g} to={stop:.6g}" in line
+        assert stop <= end < windows(text)[1][1]
+    assert text.index("tran 1n") < text.index("meas tran trip_1 ") < text.index("option temp=0")
+
+
+def test_check_run_without_temperatures_runs_once():
+    text = trim.check_deck([(27, 0.504, 0.496)], VDD, PROBE, "header.spice", "cells.spice")
+    assert "option temp" not in text
+    assert text.count("\ntran ") == 1
+
+
 def test_scan_run_steps_the_code_along_the_ladder():
     text = trim.scan_deck(VDD, PROBE, "header.spice", "cells.spice")
     drive, codes = re.search(r"^Ascan_out \[([^]]*)\] \[([^]]*)\] scan_dac$", text, re.M).groups()
@@ -261,8 +290,8 @@ def test_pick_refuses_a_second_rise_for_one_code():
 def test_check_segments_put_the_trim_code_where_its_trip_should_lie():
     # Five codes below mid lowers the threshold by 3 mV, so the trip lies 3 mV higher.
     segments = trim.check_segments(0.497, 0.6, 27)
-    assert segments[0] == pytest.approx((32, 0.501, 0.493))
-    assert segments[1] == pytest.approx((27, 0.504, 0.496))
+    assert segments[0] == pytest.approx((27, 0.504, 0.496))
+    assert segments[1] == pytest.approx((32, 0.501, 0.493))
 
 
 def test_threshold_is_measured_from_the_global_threshold():

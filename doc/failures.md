@@ -147,3 +147,15 @@ small change, with no pattern. The options now put 1 TOhm from every node to gro
 fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to gmin stepping
 (noopiter) broke the supply-ramp start of the power bench, and node damping stopped one trim
 sample with a time step too small at a trip, so neither is used.
+
+**Time step too small in the pairs bench.** At ss_cold the run stopped 24 ns after the first hit of
+the 50 ns pair, after the shaper's R3 resistors had warned of terminal voltages beyond their vmax.
+It stopped at the same point when run again. With a largest step of 1 ns instead of 2 ns it ran
+through, so the pairs bench uses 1 ns.
+
+**Trim over temperature took the sample over its minute.** Running the trim code again at 0 C and
+70 C over the whole check segment added 20 CPU-seconds to a sample of about 50. The check run now
+starts with the trim code, whose ramp begins 0.1 us earlier because the code is already set at the
+operating point, and each rerun stops at the end of that segment. A mid-code window of only 1 mV
+either side, tried to save more, moved that trip by 0.5 mV, because the discriminator had not
+settled from the step above the window, so the sameness check failed.
