@@ -78,7 +78,7 @@ RECORDS_CONFIG := records/thalpix.records.toml
 RECORD_CORNERS := tt ss_cold ff_hot
 PAIRS_DIR      := $(BUILD)/pairs
 
-.PHONY: pairs pair-runs undershoot-trial
+.PHONY: pairs pair-runs
 
 pairs: cosim gds
 	rm -rf $(PAIRS_DIR)
@@ -93,18 +93,3 @@ $(PAIRS_DIR)/%.log:
 	mkdir -p $(@D)
 	$(SIGNOFF) sim $(RECORDS_CONFIG) pairs --corner $* -j 1 --out $(PAIRS_DIR)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
-
-# The shaper's reset during the discharge, tried on a copy of the sources at tt and ss_cold.
-TRIAL_DIR := $(BUILD)/trial
-
-undershoot-trial: gds
-	rm -rf $(TRIAL_DIR)
-	mkdir -p $(TRIAL_DIR)/copy/build
-	cp -r Makefile circuit benches measure signoff records $(TRIAL_DIR)/copy
-	cp -r $(BUILD)/gds $(TRIAL_DIR)/copy/build
-	cd $(TRIAL_DIR)/copy && patch -p1 -i records/trials/shaper_reset.patch
-	for corner in tt ss_cold; do \
-	  (cd $(TRIAL_DIR)/copy && $(SIGNOFF) sim $(RECORDS_CONFIG) pairs --corner $$corner -j 1 --out $(abspath $(TRIAL_DIR))/$$corner \
-	    > $(abspath $(TRIAL_DIR))/$$corner.log 2>&1) & \
-	done; wait
-	grep -h "^pairs " $(TRIAL_DIR)/tt.log $(TRIAL_DIR)/ss_cold.log

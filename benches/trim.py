@@ -26,7 +26,7 @@ CHARGE_E = 2400
 # fire latch clear, so a trip starts no discharge and the shaper stays at rest, and vth falls
 # slowly through the trips. Approached from above, with hit low and the hysteresis off, a trip
 # is the level that a rising pulse must pass.
-GAIN_END = 0.4e-6
+GAIN_END = 0.3e-6
 PEAK_WINDOW = (50e-9, 0.25e-6)
 GRID = (45e-9, 135e-9, 1e-9)
 SETTLE = 0.2e-6
@@ -251,7 +251,7 @@ Vscan_vth scan_vth_source 0 {pwl(vth)}
 Ihit 0 in 0
 {sources}
 
-""" + control(time, measures, reruns)
+""" + control(time - TAIL, measures, reruns)
 
 
 TROUBLE = re.compile(r"^\s*fatal|too small|aborted|non-existent node", re.I | re.M)

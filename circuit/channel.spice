@@ -13,7 +13,7 @@
 * The break points amp/fb and dis_ctl/dis are joined here.
 Xcore in amp amp out hit fired rst dis_ctl dis_ctl inj vtest_hi vtest_lo vref
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse vdd vss core
-Xshaper out sh sh vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd vss shaper
+Xshaper out sh sh dis_ctl vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd vss shaper
 Xdisc sh vth hit trim_p trim_n vb_disc vdd vss disc
 Xtrim code0 code1 code2 code3 code4 code5 trim_p trim_n vb_trim vdd vss trimdac
 

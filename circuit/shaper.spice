@@ -1,6 +1,6 @@
 * thalpix CR-RC shaper
 
-.subckt shaper in out fb vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd vss
+.subckt shaper in out fb reset vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd vss
 
 * input branch, R1 in series with the follower's own 1/gm
 * The loop gain across the pulse band is low, so both time constants are set
@@ -20,6 +20,11 @@ XRF1 fb rf1 vss rhigh w=0.5u l=90u b=0
 XRF2 rf1 rf2 vss rhigh w=0.5u l=90u b=0
 XRF3 rf2 rf3 vss rhigh w=0.5u l=90u b=0
 XRF4 rf3 sum vss rhigh w=0.5u l=90u b=0
+
+* reset across the feedback while the discharge runs
+* With Cf2 held empty while amp is pulled back, the shaper does not differentiate that
+* return into an undershoot. Minimum size keeps its charge injection near 0.4 fC.
+XMreset fb reset sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair, sum is the inverting input
 * gm/ID 25, L 1.5u: weak inversion for gm per current and noise, 12 um2 for offset.
