@@ -64,22 +64,24 @@ while k lt 20
 end
 let baseline_shift_mv = 1000 * (before - amp_rest)
 
-* counter
-let supply = v(vdd)[length(v(vdd)) - 1]
-let count = 0
-let unknown_bits = 0
-let weight = 1
+* counter bits
+* Only the times that measure/counter.py reads go to the file: 8 ns, before the counter's reset
+* edge, and the end. A new plot holds them, so the file stays small.
+set waveforms = $curplot
+setplot new
+compose time values 8n 8n
+let time[1] = {$waveforms}.time[length({$waveforms}.time) - 1]
 foreach bit count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
-  let level = v($bit)[length(v($bit)) - 1] / supply
-  let count = count + weight * (level gt 0.75)
-  let unknown_bits = unknown_bits + (abs(level - 0.5) lt 0.25)
-  let weight = 2 * weight
+  let $bit = interpolate({$waveforms}.v($bit))
 end
-meas tran early_bit0 find v(count0) at=8n
-let cosim_alive = abs(early_bit0 / supply - 0.5) lt 0.25
+wrdata counter.txt count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
+setplot $waveforms
 
-print count unknown_bits cosim_alive peak_dev_pct iso_amplitude threshold_mv residue_mv baseline_shift_mv amp_low_mv
+print peak_dev_pct iso_amplitude threshold_mv residue_mv baseline_shift_mv amp_low_mv
 wrdata hit.txt v(hit)
+
+* waveforms for the plot
+let supply = v(vdd)[length(v(vdd)) - 1]
 let counter = (v(count0) + 2*v(count1) + 4*v(count2) + 8*v(count3) + 16*v(count4) + 32*v(count5) + 64*v(count6)
 + + 128*v(count7) + 256*v(count8) + 512*v(count9) + 1024*v(count10) + 2048*v(count11)) / supply
 wrdata train.txt v(sh) v(hit) v(fired) counter

@@ -14,8 +14,8 @@ class EdgeError(ValueError):
     pass
 
 
-def read_wrdata(path, vector=0):
-    """Return (times, values) of one vector from a file written by `wrdata FILE v(...)`.
+def read_wrdata_vectors(path):
+    """Return (times, vectors) from a file written by `wrdata FILE v(a) v(b) ...`, one list per vector.
 
     Every line holds a time and a value, and ngspice repeats the time before the value of
     each further vector, so a line has 2, 4, 6, ... numbers with the same time in every
@@ -25,7 +25,7 @@ def read_wrdata(path, vector=0):
     if not path.is_file():
         raise EdgeError(f"{path}: no such file")
 
-    times, values = [], []
+    rows = []
     width = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -41,20 +41,27 @@ def read_wrdata(path, vector=0):
             raise EdgeError(f"{path}:{number}: {len(row)} columns, expected time and value pairs")
         if width is None:
             width = len(row)
-            if not 0 <= 2 * vector + 1 < width:
-                raise EdgeError(f"{path}: vector {vector} asked for, the file holds {width // 2}")
         elif len(row) != width:
             raise EdgeError(f"{path}:{number}: {len(row)} columns, earlier lines have {width}")
         if any(row[column] != row[0] for column in range(2, width, 2)):
             raise EdgeError(f"{path}:{number}: time columns disagree")
-        if times and row[0] < times[-1]:
-            raise EdgeError(f"{path}:{number}: time goes back from {times[-1]:g} to {row[0]:g}")
-        times.append(row[0])
-        values.append(row[2 * vector + 1])
+        if rows and row[0] < rows[-1][0]:
+            raise EdgeError(f"{path}:{number}: time goes back from {rows[-1][0]:g} to {row[0]:g}")
+        rows.append(row)
 
-    if len(times) < 2:
-        raise EdgeError(f"{path}: {'empty' if not times else 'only one sample'}, no waveform")
-    return times, values
+    if len(rows) < 2:
+        raise EdgeError(f"{path}: {'empty' if not rows else 'only one sample'}, no waveform")
+    times = [row[0] for row in rows]
+    vectors = [[row[column] for row in rows] for column in range(1, width, 2)]
+    return times, vectors
+
+
+def read_wrdata(path, vector=0):
+    """Return (times, values) of one vector of a wrdata file, counted from 0."""
+    times, vectors = read_wrdata_vectors(path)
+    if not 0 <= vector < len(vectors):
+        raise EdgeError(f"{path}: vector {vector} asked for, the file holds {len(vectors)}")
+    return times, vectors[vector]
 
 
 def rising_edges(times, values, vdd, low=LOW_FRACTION, high=HIGH_FRACTION):
