@@ -105,8 +105,9 @@ Third review
 ------------
 
 The third review read the first channel's sign-off run against the specification before the core
-was drawn. C1 to C4 were repaired with the drawn core. C5 to C7 are listed for the work that
-follows the drawn core (model, calibration, sequencer and datasheet) and are not repaired yet.
+was drawn. C1 to C4 were repaired with the drawn core. C5 and C6 are listed for the work that
+follows the drawn core (model, calibration, sequencer and datasheet) and are not repaired yet. C7
+is repaired by one readout script.
 
 .. list-table::
    :header-rows: 1
@@ -167,5 +168,9 @@ follows the drawn core (model, calibration, sequencer and datasheet) and are not
      - The 12-line counter readout is copied into the train, train125 and testmode benches, and
        now into the mismatch bench too.
      - minor
-     - Listed for the next work: one tested readout script in ``measure/``.
-     - not covered yet (``signoff/pending``)
+     - The four benches write the 12 bits at 8 ns and at the end to ``counter.txt``, and
+       ``measure/counter.py`` prints ``count``, ``unknown_bits`` and ``cosim_alive`` (and
+       ``count_error`` in test mode) as their post script, with the deck's old rule for an unknown bit.
+     - ``tests/test_counter.py``, which also runs the benches' shared readout lines in ngspice,
+       and the four benches at tt (``signoff sim``, mismatch with 2 samples), which count 20, 20,
+       4 of 4 and 5 as before

@@ -74,9 +74,34 @@ and 1 minute a sample. With four or five simulations at a time (`signoff sim`) t
 167 and a mismatch sample 42 to 57 CPU-seconds. A trim sample takes 31 to 46 CPU-seconds, and
 `.ci/run` took 12 minutes on 8 cores.
 
-The model, the S-curve fit, the test sequencer, the logic flow and the datasheet are not built yet,
-so their rows are open. `signoff/pending` lists every open item with its reason, among them the two
-crossings where the channel still misses a row.
+The model, the test sequencer, the logic flow and the datasheet are not built yet, so their rows
+are open. The S-curve fit is built, and its two rows wait for the scan bench on the model.
+`signoff/pending` lists every open item with its reason, among them the two crossings where the
+channel still misses a row.
+
+## S-curves
+
+A tester takes an S-curve of each pixel in one of two ways, and `calib/scurve.py` fits an erf to
+either with scipy, weighting each point by its binomial error.
+
+| Scan | Scanned value | Counts | 50 % point | Gain | ENC |
+|---|---|---|---|---|---|
+| charge | injected charge (e), threshold H mV above the baseline | rise | threshold (e) | H over the 50 % point | sigma (e) |
+| threshold | threshold (mV above the baseline), injected charge Q | fall | pulse height (mV) | 50 % point over Q | sigma over the gain |
+
+The 4.8 fF injector gives 29.96 e per mV of test step, so a charge scan can also be given in test
+steps (`--values-mv`). A scan file holds a point on each line (the value, the counts and the trials,
+or only the first two with `--trials`). For a scan drawn at 1200 e and 70 e,
+
+    python3 calib/scurve.py tests/cases/scurves/charge_clean.txt --scan charge --threshold-mv 72
+
+prints `threshold_e = 1196.38`, `enc_e = 70.9445` and `gain_uv_per_e = 60.1814`, each with its
+error. The fit refuses a scan that it cannot place, with a `ScurveError` and exit code 1. That is a
+scan with no transition (every trial counted, none counted, or a flat level), one whose counts run
+the wrong way, one with fewer than 3 points in the transition, one whose 50 % point or width (the
+16 and 84 % points) lies outside the scanned range, one whose points scatter far more than binomial
+counts around the best erf, and malformed input. The synthetic scans in `tests/cases/scurves/` are
+written with fixed seeds by the `generate.py` beside them.
 
 ## Running it
 
@@ -116,8 +141,8 @@ verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pen
 | `layout/` | the core's gdstk script, its PCell maker and its picture |
 | `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search |
 | `sizing/` | gm/ID sweep and its tables |
-| `measure/` | edge count, loop gain, noise contributors and CPU time read from bench output |
-| `calib/` | trim code choice |
+| `measure/` | edge count, counter readout, loop gain, noise contributors and CPU time read from bench output |
+| `calib/` | S-curve fit and trim code choice |
 | `rtl/`, `verif/` | counter logic, its d_cosim wrapper and Icarus testbench |
 | `signoff/` | sign-off configurations of the channel and the core, locked limits, open items |
 | `crossings/` | crossing corners and the script that writes their table |

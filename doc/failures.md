@@ -115,7 +115,8 @@ vdd/2.
 
 **A missing counter looked like a zero count.** Without its vvp file d_cosim only warns and every
 output stays a known 0. The counter's reset now starts high, so the bits are unknown (vdd/2 through
-the dac_bridge) until 10 ns, and each bench prints `cosim_alive` and `unknown_bits`.
+the dac_bridge) until 10 ns, and `measure/counter.py` prints `cosim_alive` and `unknown_bits` for every
+counting bench.
 
 **Peak deviation of 7.5 % after a sub-threshold flood.** Twenty 1080 e pulses every 250 ns bring
 0.69 nA, so the Krummenacher holds amp about 62 mV low while they last, and it needs about 2.5 us to
@@ -147,3 +148,12 @@ small change, with no pattern. The options now put 1 TOhm from every node to gro
 fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to gmin stepping
 (noopiter) broke the supply-ramp start of the power bench, and node damping stopped one trim
 sample with a time step too small at a trip, so neither is used.
+
+## Calibration
+
+**S-curve widths read low.** With each point weighted by the binomial error of its own counts, the
+points that happened to read near 0 or 1 weighed most and the fit narrowed the curve. Over the 40
+seeded scans of `test_errors_match_the_scatter` (20 trials a point, 1200 e and 70 e set) the width
+came out 1.74 of its quoted errors low on average. `calib/scurve.py` now takes the errors again from
+the fitted curve until the fit settles, which gives the binomial maximum-likelihood fit, and the
+same scans read 0.03 errors low with a spread of 1.02.
