@@ -25,7 +25,7 @@ MIN_POINTS = 5
 MIN_TRANSITION_POINTS = 3
 TRANSITION = (0.05, 0.95)
 TAIL = 0.16
-PLATEAU_MARGIN = 0.3
+PLATEAU_MARGIN = 0.25
 MAX_REWEIGHTS = 100
 SETTLED = 1e-4
 MIN_CHI2_PROBABILITY = 1e-6
@@ -202,7 +202,8 @@ def _check_fit(fit, values, fraction):
     if not low <= fit.midpoint <= high:
         raise ScurveError(f"the fitted 50 % point {fit.midpoint:.4g} lies outside the scan, {low:.4g} to {high:.4g}")
     if fit.midpoint - fit.sigma < low or fit.midpoint + fit.sigma > high:
-        raise ScurveError(f"the fitted width {fit.midpoint:.4g} +- {fit.sigma:.4g} reaches outside the scan, {low:.4g} to {high:.4g}")
+        raise ScurveError(f"the fitted width {fit.midpoint:.4g} +- {fit.sigma:.4g} reaches outside the scan, "
+                          f"{low:.4g} to {high:.4g}")
 
     rising = fit.probability(values) if fit.direction == RISING else 1.0 - fit.probability(values)
     observed = fraction if fit.direction == RISING else 1.0 - fraction

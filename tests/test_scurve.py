@@ -353,6 +353,13 @@ def test_half_height_step():
         fit_scurve(CHARGES, counts, 100, RISING)
 
 
+def test_raised_floor():
+    # 30 % counted far below the threshold, with too few trials for the chi-square to notice
+    counts = np.round(10 * (0.3 + 0.7 * erf_curve(CHARGES, 1200.0, 70.0, RISING)))
+    with pytest.raises(ScurveError, match="no transition"):
+        fit_scurve(CHARGES, counts, 10, RISING)
+
+
 def test_width_beyond_the_scan():
     counts, trials = exact_counts(CHARGES, 1200.0, 600.0, RISING, trials=100)
     with pytest.raises(ScurveError, match="width"):
