@@ -98,10 +98,9 @@ or only the first two with `--trials`). For a scan drawn at 1200 e and 70 e,
 prints `threshold_e = 1196.38`, `enc_e = 70.9445` and `gain_uv_per_e = 60.1814`, each with its
 error. The fit refuses a scan that it cannot place, with a `ScurveError` and exit code 1. That is a
 scan with no transition (every trial counted, none counted, a flat level, or ends that miss their
-plateaus), one whose counts run
-the wrong way, one with fewer than 3 points in the transition, one whose 50 % point or width (the
-16 and 84 % points) lies outside the scanned range, one whose points scatter far more than binomial
-counts around the best erf, and malformed input. The synthetic scans in `tests/cases/scurves/` are
+plateaus), one whose counts run the wrong way, one with fewer than 3 points in the transition, one
+whose 50 % point or width (the 16 and 84 % points) lies outside the scanned range, one whose points
+scatter far more than binomial counts around the best erf, and malformed input. The synthetic scans in `tests/cases/scurves/` are
 written with fixed seeds by the `generate.py` beside them.
 
 ## Running it
