@@ -95,7 +95,7 @@ or only the first two with `--trials`). For a scan drawn at 1200 e and 70 e,
 
     python3 calib/scurve.py tests/cases/scurves/charge_clean.txt --scan charge --threshold-mv 72
 
-prints `threshold_e = 1196.38`, `enc_e = 70.9445` and `gain_uv_per_e = 60.1814`, each with its
+prints `threshold_e = 1196.38`, `enc_e = 70.9444` and `gain_uv_per_e = 60.1814`, each with its
 error. The fit refuses a scan that it cannot place, with a `ScurveError` and exit code 1. That is a
 scan with no transition (every trial counted, none counted, a flat level, or ends that miss their
 plateaus), one whose counts run the wrong way, one with fewer than 3 points in the transition, one
