@@ -172,5 +172,5 @@ is repaired by one readout script.
        ``measure/counter.py`` prints ``count``, ``unknown_bits`` and ``cosim_alive`` (and
        ``count_error`` in test mode) as their post script, with the deck's old rule for an unknown bit.
      - ``tests/test_counter.py``, which also runs the benches' shared readout lines in ngspice,
-       and the four benches at tt (``signoff sim``, mismatch with 2 samples), which count 20, 20,
+       and the four benches at tt (``signoff sim``, mismatch with 10 samples), which count 20, 20,
        4 of 4 and 5 as before
