@@ -169,3 +169,9 @@ seeded scans of `test_errors_match_the_scatter` (20 trials a point, 1200 e and 7
 came out 1.74 of its quoted errors low on average. `calib/scurve.py` now takes the errors again from
 the fitted curve until the fit settles, which gives the binomial maximum-likelihood fit, and the
 same scans read 0.03 errors low with a spread of 1.02.
+
+**A stretched shaper reset lost the 125 ns pair at ss_cold.** Holding the shaper's reset about
+20 ns past the discharge pulse (a weak pmos charging 20 fF) cut the bump after release at ff_hot
+from 41 to 26 mV 125 ns after the hit, but at ss_cold the second hit of the 125 ns pair fell inside
+the longer hold and was lost, so the shortest spacing with both hits counted rose from 125 to
+150 ns. The reset follows dis_ctl alone.
