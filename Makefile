@@ -71,3 +71,16 @@ $(CROSSING_DIR)/%/sim.rc:
 	bench=$(notdir $*); corner=$(patsubst %/,%,$(dir $*)); \
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 --out $(@D)/signoff \
 	  $$([ $$bench = trim ] && echo --samples 0) > $(@D)/sim.log 2>&1; echo $$? > $@
+
+# Verilog-A model of the chain, compiled for ngspice
+MODEL_OSDI := $(BUILD)/model/thalpix.osdi
+
+.PHONY: model
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/thalpix.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+check: model
