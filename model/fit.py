@@ -201,7 +201,7 @@ def csa_load(time, drop, current, cf, cin, gm, a0, sensor, guess=20e-15):
     return float(np.exp(result.x[0])), float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def kick(time, value, edge, before=8e-9, after=7e-9):
+def kick(time, value, edge, before=8e-9, after=10e-9):
     """Step of a waveform at an edge, against the straight line that it followed before."""
     time, value = _series("kick", time, value)
     window = (time >= edge - before) & (time <= edge - 1e-9)

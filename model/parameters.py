@@ -13,16 +13,16 @@ from model import fit, spice  # noqa: E402
 
 SENSOR = 100e-15
 CHARGE = 384e-18
-LARGE_CHARGE = 801e-18
+LARGE_CHARGE = 1602e-18
 HALF_THRESHOLD = 0.072
 
-# core run: a 2400 e and a 5 ke hit recover through the Krummenacher alone, and a third
+# core run: a 2400 e and a 10 ke hit recover through the Krummenacher alone, and a third
 # 2400 e hit is discharged with fire from the bench, 28 ns after it for 30 ns, as in the
 # residue bench
-HITS = (0.4e-6, 2.6e-6, 5.2e-6)
+HITS = (0.4e-6, 2.6e-6, 6.6e-6)
 FIRE_DELAY = 28e-9
 FIRE_WIDTH = 30e-9
-CORE_END = 5.35e-6
+CORE_END = 6.75e-6
 
 # The Krummenacher fit starts once the CSA has settled, about 20 ns after the charge, and stops
 # where amp is within 2 mV of rest, because its rest level is known to about 20 uV.

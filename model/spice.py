@@ -49,6 +49,8 @@ def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: no such file")
+    if not path.read_text().strip():
+        raise SpiceError(f"{path}: empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:

@@ -57,7 +57,7 @@ module thalpix(in, amp, out, sh, vth, hit, dis_ctl);
 
     // edges of the logic states, and the width of their switching
     parameter real t_edge = 0.2n from (0:inf);
-    parameter real w_switch = 0.02 from (0:inf);
+    parameter real w_switch = 0.005 from (0:inf);
 
     real Iref, Ifb, fire, dis, clear, stop_delay, stop_width;
 
