@@ -74,9 +74,40 @@ and 1 minute a sample. With four or five simulations at a time (`signoff sim`) t
 167 and a mismatch sample 42 to 57 CPU-seconds. A trim sample takes 31 to 46 CPU-seconds, and
 `.ci/run` took 12 minutes on 8 cores.
 
-The model, the S-curve fit, the test sequencer, the logic flow and the datasheet are not built yet,
-so their rows are open. `signoff/pending` lists every open item with its reason, among them the two
+The S-curve fit, the test sequencer, the logic flow and the datasheet are not built yet, so their
+rows are open. `signoff/pending` lists every open item with its reason, among them the two
 crossings where the channel still misses a row.
+
+## Model
+
+`model/thalpix.va` is a Verilog-A model of the chain, compiled by OpenVAF (`make model`) and loaded
+by ngspice as OSDI. It contains the CSA with Cf, its input capacitance and finite loop gain, the
+Krummenacher pair with its tail node (its sink saturates at Ikrum/2), the follower, the fire latch,
+starved delay and pulse timer as continuous states, the discharge pair, the CR-RC shaper with its
+amplifier's transconductance and output mirror, and a tanh discriminator. The `model` bench
+(`model/bench.py`) takes every parameter from block runs at its own corner (`model/parameters.py`).
+The extracted core gives Cf, Cin, gm and A0 from an AC run with its charge loop opened at amp/fb,
+and the Krummenacher, the follower, fire's coupling into the input and the discharge timing from a
+2400 e hit, a 10 ke hit and a discharged 2400 e hit. The schematic shaper, loaded by the
+discriminator and trim DAC, gives R1, C1, Cf2, Rf2 and its amplifier from a step through the
+follower's output resistance. The bench then drives the model and the transistor chain with one
+2400 e hit and compares the shaper peaks above rest (row `model_peak`, at most 5 %).
+
+| Corner | Model peak (mV) | Transistors (mV) | Error (%) | Cf (fF) | Ikrum (nA) | Cf2 (fF) | C1/Cf2 | CPU-seconds |
+|---|---|---|---|---|---|---|---|---|
+| tt | 142.63 | 142.44 | +0.14 | 8.66 | 1.95 | 11.35 | 14.1 | 66 |
+| ss_cold | 139.31 | 138.33 | +0.71 | 9.34 | 1.93 | 12.98 | 13.5 | 68 |
+| ff_hot | 135.86 | 138.05 | -1.59 | 7.98 | 2.68 | 9.77 | 14.8 | 59 |
+
+These figures come from `signoff sim signoff/thalpix.toml model --corner CORNER`, the model against
+the extracted core with the schematic shaper and discriminator. Every other parameter is printed by
+the bench. The fitted Cf2 is the value that the shaper shows at the pulse's frequencies. It lies
+below the drawn 16.6 fF, because Rf2's distributed capacitance to the substrate takes part of the
+feedback current, so the shaper's gain C1/Cf2 is 14 rather than the 10 of the drawing. At ff_hot
+the Krummenacher's recovery is less like a tanh than at the other corners, and the fit gives 2.68 nA
+with a width of 98 mV (1.95 nA and 61 mV at tt). Its small-signal conductance still agrees with the
+AC run within 1.2 %. The planted fault `fault_circuit_gain` draws Cf2 at twice its area. The pulse
+bench at tt then reads 38.7 uV/e, and the model bench's Cf2 rises from 11.35 to 27.1 fF.
 
 ## Running it
 
@@ -99,7 +130,7 @@ rewriting `doc/crossings.md`, whose last run on the extracted core took 38 CPU-m
 `make layout-plot` redraws `doc/plots/core_layout.png` from the GDS.
 
 `.ci/run` installs the Python packages of `requirements.txt` (gdstk among them) and runs
-`make check`. Both commands need ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit under
+`make check`. Both commands need ngspice 45, OpenVAF, Icarus Verilog 13, KLayout, the IHP SG13G2 kit under
 `PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with
 `SIGNOFF OPEN`, which CI accepts.
@@ -117,6 +148,7 @@ verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pen
 | `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search |
 | `sizing/` | gm/ID sweep and its tables |
 | `measure/` | edge count, loop gain, noise contributors and CPU time read from bench output |
+| `model/` | Verilog-A model of the chain, its parameter fits from block runs, the model bench |
 | `calib/` | trim code choice |
 | `rtl/`, `verif/` | counter logic, its d_cosim wrapper and Icarus testbench |
 | `signoff/` | sign-off configurations of the channel and the core, locked limits, open items |

@@ -147,3 +147,26 @@ small change, with no pattern. The options now put 1 TOhm from every node to gro
 fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to gmin stepping
 (noopiter) broke the supply-ramp start of the power bench, and node damping stopped one trim
 sample with a time step too small at a trip, so neither is used.
+
+## Model
+
+Figures in this part are from the model bench (`signoff sim signoff/thalpix.toml model`) at the
+corner named, while the model was being built.
+
+**Model peaked 1.9 % high at tt.** Three terms were missing. The AC run sees only amp's side of the
+probe at amp/fb, so the load capacitance that it gave left out fb's wiring and gates, and the model's
+CSA rose about 2 ns early. The Krummenacher started from no current, while the drawn pair's tail
+follows fb through the feedback device's gate within a few ns, so the model left 0.5 mV more on amp
+by 20 ns. And in the drawn core fire couples about 10 aF into the input, which puts 1.1 mV on amp
+when hit rises, 6 ns before the peak. Ca now comes from the core's rise, the model's tail node has
+the gate coupling Cgs_kfb, and hit injects Cfire times its swing. The error is now 0.14 %.
+
+**Krummenacher's current and width traded off.** With a 2400 e and a 5 ke hit, amp fell at most
+88 mV, and at ff_hot the fit gave 3.6 nA with a width of 134 mV, because the recovery looked almost
+linear. The second hit is now 10 ke, which drives the pair close to its limit, and ff_hot gives
+2.68 nA and 98 mV.
+
+**Model's operating point failed at ss_cold.** From a zero start the Krummenacher's exponentials
+left the input's row without a usable pivot, so ngspice reported a singular matrix and fell back to
+the transient's own operating point. The model deck now sets nodesets at the rest levels, and any
+singular matrix fails the bench.
