@@ -169,8 +169,8 @@ def core_parameters(folder, supply):
     selected = window(time, HITS[0] + FOLLOWER_GAIN[0], HITS[0] + FOLLOWER_GAIN[1])
     afol, _ = fit.slope(amp[selected] - rest["amp"], out[selected] - rest["out"])
 
-    # out falls below Afol times amp's step by the follower's output resistance times the
-    # current that the shaper's input draws
+    # While the shaper's input takes current, out departs from Afol times amp's step by the
+    # follower's output resistance times that current.
     selected = window(time, HITS[0] + FOLLOWER_EDGE[0], HITS[0] + FOLLOWER_EDGE[1])
     shortfall = afol * (amp[selected] - rest["amp"]) - (out[selected] - rest["out"])
     rfol, _ = fit.slope(out_current[selected], shortfall)

@@ -70,8 +70,9 @@ module thalpix(in, amp, out, sh, vth, hit, dis_ctl);
         // fire's coupling to the input in the drawn core
         I(in) <+ -ddt(Cfire * V(hit));
 
-        // Krummenacher pair and its tail node. The half-tail sink takes Ikrum/2 from the input,
-        // so the pair's net current saturates at Ikrum/2 either way.
+        // Krummenacher pair and its tail node. Each device carries Ikrum/2 exp(2 (kc - gate) / Vk)
+        // in weak inversion, and the half-tail sink takes Ikrum/2 from the input, so the pair's
+        // net current saturates at Ikrum/2 either way.
         Iref = 0.5 * Ikrum * limexp(2 * V(kc) / Vk);
         Ifb = 0.5 * Ikrum * limexp(2 * (V(kc) - V(amp) + amp_rest) / Vk);
         I(kc) <+ ddt(Ckc * V(kc)) + Iref + Ifb - Ikrum;

@@ -155,7 +155,7 @@ corner named, while the model was being built.
 
 **Model peaked 1.9 % high at tt.** Three terms were missing. The AC run sees only amp's side of the
 probe at amp/fb, so the load capacitance that it gave left out fb's wiring and gates, and the model's
-CSA rose about 2 ns early. The Krummenacher started from no current, while the drawn pair's tail
+CSA rose about 1 ns early. The Krummenacher started from no current, while the drawn pair's tail
 follows fb through the feedback device's gate within a few ns, so the model left 0.5 mV more on amp
 by 20 ns. And in the drawn core fire couples about 10 aF into the input, which puts 1.1 mV on amp
 when hit rises, 6 ns before the peak. Ca now comes from the core's rise, the model's tail node has
