@@ -95,12 +95,13 @@ follower's output resistance. The bench then drives the model and the transistor
 
 | Corner | Model peak (mV) | Transistors (mV) | Error (%) | Cf (fF) | Ikrum (nA) | Cf2 (fF) | C1/Cf2 | CPU-seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt | 142.63 | 142.44 | +0.14 | 8.66 | 1.95 | 11.35 | 14.1 | 66 |
-| ss_cold | 139.31 | 138.33 | +0.71 | 9.34 | 1.93 | 12.98 | 13.5 | 68 |
-| ff_hot | 135.86 | 138.05 | -1.59 | 7.98 | 2.68 | 9.77 | 14.8 | 59 |
+| tt | 142.63 | 142.44 | +0.14 | 8.66 | 1.95 | 11.35 | 14.1 | 52 |
+| ss_cold | 139.31 | 138.33 | +0.71 | 9.34 | 1.93 | 12.98 | 13.5 | 58 |
+| ff_hot | 135.86 | 138.05 | -1.59 | 7.98 | 2.68 | 9.77 | 14.8 | 50 |
 
 These figures come from `signoff sim signoff/thalpix.toml model --corner CORNER`, the model against
-the extracted core with the schematic shaper and discriminator. Every other parameter is printed by
+the extracted core with the schematic shaper and discriminator, run with at most two simulations
+sharing the machine. The CPU time counts ngspice and the fits. Every other parameter is printed by
 the bench. The fitted Cf2 is the value that the shaper shows at the pulse's frequencies. It lies
 below the drawn 16.6 fF, because Rf2's distributed capacitance to the substrate takes part of the
 feedback current, so the shaper's gain C1/Cf2 is 14 rather than the 10 of the drawing. At ff_hot
