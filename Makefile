@@ -72,6 +72,19 @@ $(CROSSING_DIR)/%/sim.rc:
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 --out $(@D)/signoff \
 	  $$([ $$bench = trim ] && echo --samples 0) > $(@D)/sim.log 2>&1; echo $$? > $@
 
+# Verilog-A model of the chain, compiled for ngspice
+MODEL_OSDI := $(BUILD)/model/thalpix.osdi
+
+.PHONY: model
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/thalpix.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+check: model
+
 # Records too long for CI: pairs of hits at spacings from 40 to 250 ns on the extracted core,
 # at the three corners, three simulations at a time.
 RECORDS_CONFIG := records/thalpix.records.toml

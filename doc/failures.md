@@ -95,6 +95,12 @@ the slow node and gave 13 ns of delay. A fast diode-loaded version gave 13 mV of
 first stage has diode loads and a small second stage compares their currents, with 10 ns of delay
 and 2.8 mV of offset sigma at tt.
 
+**A stretched shaper reset lost the 125 ns pair at ss_cold.** Holding the shaper's reset about
+20 ns past the discharge pulse (a weak pmos charging 20 fF) cut the bump after release at ff_hot
+from 41 to 26 mV 125 ns after the hit, but at ss_cold the second hit of the 125 ns pair fell inside
+the longer hold and was lost, so the shortest spacing with both hits counted rose from 125 to
+150 ns. The reset follows dis_ctl alone.
+
 **Firing kicked the shaper output.** The hysteresis sink's node jumped and coupled 10 to 14 mV into
 the shaper through vb_disc. Its current is now steered between trim_n and vdd, and the kick is about
 2 mV.
@@ -170,8 +176,25 @@ came out 1.74 of its quoted errors low on average. `calib/scurve.py` now takes t
 the fitted curve until the fit settles, which gives the binomial maximum-likelihood fit, and the
 same scans read 0.03 errors low with a spread of 1.02.
 
-**A stretched shaper reset lost the 125 ns pair at ss_cold.** Holding the shaper's reset about
-20 ns past the discharge pulse (a weak pmos charging 20 fF) cut the bump after release at ff_hot
-from 41 to 26 mV 125 ns after the hit, but at ss_cold the second hit of the 125 ns pair fell inside
-the longer hold and was lost, so the shortest spacing with both hits counted rose from 125 to
-150 ns. The reset follows dis_ctl alone.
+## Model
+
+Figures in this part are from the model bench (`signoff sim signoff/thalpix.toml model`) at the
+corner named, while the model was being built.
+
+**Model peaked 1.9 % high at tt.** Three terms were missing. The AC run sees only amp's side of the
+probe at amp/fb, so the load capacitance that it gave left out fb's wiring and gates, and the model's
+CSA rose about 1 ns early. The Krummenacher started from no current, while the drawn pair's tail
+follows fb through the feedback device's gate within a few ns, so the model left 0.5 mV more on amp
+by 20 ns. And in the drawn core fire couples about 10 aF into the input, which puts 1.1 mV on amp
+when hit rises, 6 ns before the peak. Ca now comes from the core's rise, the model's tail node has
+the gate coupling Cgs_kfb, and hit injects Cfire times its swing. The error is now 0.14 %.
+
+**Krummenacher's current and width traded off.** With a 2400 e and a 5 ke hit, amp fell at most
+88 mV, and at ff_hot the fit gave 3.6 nA with a width of 134 mV, because the recovery looked almost
+linear. The second hit is now 10 ke, which drives the pair close to its limit, and ff_hot gives
+2.68 nA and 98 mV.
+
+**Model's operating point failed at ss_cold.** From a zero start the Krummenacher's exponentials
+left the input's row without a usable pivot, so ngspice reported a singular matrix and fell back to
+the transient's own operating point. The model deck now sets nodesets at the rest levels, and any
+singular matrix fails the bench.
