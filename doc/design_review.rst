@@ -105,9 +105,8 @@ Third review
 ------------
 
 The third review read the first channel's sign-off run against the specification before the core
-was drawn. C1 to C4 were repaired with the drawn core. C5 and C6 are listed for the work that
-follows the drawn core (model, calibration, sequencer and datasheet) and are not repaired yet. C7
-is repaired by one readout script.
+was drawn. C1 to C4 were repaired with the drawn core, and C5 to C7 with the model, calibration
+and sequencer work that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +154,15 @@ is repaired by one readout script.
      - Once the discharge restores amp, the shaper swings 75 to 100 % of the pulse below rest,
        80 to 130 ns after the hit, so the 125 ns train is untested where it matters most.
      - major
-     - Listed for the next work: double-pulse resolution on transistors, the 125 ns train at
-       ss_cold and ff_hot, and a trial of the change that removes most of the undershoot.
-     - not covered yet (``signoff/pending``)
+     - The undershoot is the shaper differentiating amp's fast return. An NMOS switch across
+       the shaper's feedback, driven by ``dis_ctl``, now holds Cf2 empty while the discharge
+       pulls amp back. In ``make pairs`` (extracted core) the isolated pulse's deepest swing below
+       rest went from 100.8 / 80.7 / 69.1 % to 9.5 / 19.8 / 12.1 % at tt / ss_cold / ff_hot, and
+       at ss_cold the shaper sits 5 mV below rest 125 ns after the hit instead of 109 mV. The
+       shortest spacing at which both hits of a pair count went from 125 / 150 / 100 ns to
+       125 / 125 / 100 ns. A hit that comes while the discharge runs is still lost, so pairs under
+       100 ns count once. The same switch mended the test-mode double count at ff, 1.08 V and 70 C.
+     - ``make pairs`` (``doc/pairs.md``), stretch rows ``count_125ns`` and ``count_125ns_corners``
    * - C6
      - Trim codes are picked at 27 C and never checked at 0 C and 70 C.
      - minor
