@@ -1,0 +1,123 @@
+# thalpix pixel channel
+
+thalpix is one photon-counting channel of a hybrid X-ray pixel readout chip, built in IHP SG13G2 on a
+single 1.2 V supply. A silicon sensor of 100 fF brings holes to the input. A charge amplifier with
+Krummenacher feedback integrates them, a CR-RC shaper filters the step, a discriminator with a 6-bit
+trim DAC compares the pulse with a global threshold, and a 12-bit counter counts the photons. Once the
+shaper has peaked, an active feedback discharge pulls the amplifier back to its baseline and holds
+the shaper's feedback reset meanwhile, so the Krummenacher current stays at 2 nA for low noise while
+hits arrive every 250 ns. A 4.8 fF injector, fired by an on-pixel sequencer, lets a production tester
+take S-curves of every pixel.
+
+Every figure below names the run that made it and says whether it comes from the extracted layout
+of the core (CSA, follower, feedback, discharge control, injector), from the schematic of the
+shaper, discriminator and trim DAC, or from the Verilog-A model. ENC is an estimate from .noise at
+the shaper output over the charge gain, because ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+## Block diagram
+
+```
+ sensor 100 fF -+-> in -> CSA -> amp -> Cf | Krummenacher | discharge pair <- dis_ctl <- latch + starved delay <- hit
+                |          '-> follower -> out -> CR-RC shaper -> sh -> disc + ----> hit
+                |                               reset <- dis_ctl -'   vth -> disc - ,-> fire latch -> fired -> counter -> count[11:0]
+                '- injector 4.8 fF <- inj <- sequencer <- clk      trim DAC (6 bit) -> disc load
+ core (drawn): CSA, follower, feedback, discharge control, injector
+```
+
+A hit of 2400 e lowers amp by about 45 mV. The follower hands the step to the shaper, which inverts
+it and peaks about 140 mV above its rest level 30 to 45 ns later. When the shaper crosses the
+threshold the discriminator raises hit, the fire latch sets, `fired` clocks the counter, and a
+current-starved delay starts the discharge pulse 26 to 44 ns after the fire. For the 55 to 63 ns of
+that pulse a PMOS pair pulls amp back to its rest level with a time constant of about 5 ns, and a
+switch across the shaper's feedback capacitor holds the shaper at rest, so the shaper does not turn
+amp's fast return into an undershoot. The latch clears once the pulse has ended and hit is low.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | analog in | sensor input, 100 fF sensor to ground |
+| vth | analog in | global threshold, shared by a column |
+| vref | analog in | CSA reference, 0.6 V |
+| vref_sh | analog in | shaper reference and rest level, 0.5 V |
+| vtest_lo, vtest_hi | analog in | injection levels, 30 e per mV of their difference |
+| code0 to code5 | digital in | trim code, static levels, code 32 at mid range |
+| rst | digital in | holds Cf reset and the fire latch clear, high for 2 us after power-up |
+| vb_load, vb_casp, vb_casn, vb_fol | bias in | CSA load, cascodes and follower lines |
+| vb_krum, vb_dis, vb_dly, vb_pulse | bias in | Krummenacher, discharge, delay and pulse-timer lines |
+| vb_sh, vb_shp, vb_shcasp, vb_shcasn | bias in | shaper lines |
+| vb_disc, vb_trim | bias in | discriminator tail and trim unit lines |
+| sh, hit, fired, amp, out, dis_ctl | analog out | observation points of the benches |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The logic block `thalpix_logic` is one SystemVerilog module (`rtl/thalpix_logic.sv`).
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz sequencer clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| hit | in | 1 | counter clock, the channel's `fired` |
+| test_en, start | in | 1 | test mode and its start |
+| n_inj | in | 8 | number of injections |
+| period | in | 16 | injection period in clk cycles |
+| inj | out | 1 | injector drive |
+| busy | out | 1 | high while the sequencer runs |
+| count | out | 12 | hit count, saturating at 4095 |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Sensor capacitance | | 100 | | fF |
+| Krummenacher current in the pixel | | 2 | | nA |
+| clk | | 10 | | MHz |
+
+The sign-off corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives) and ff_hot
+(ff, 1.32 V, 70 C, fast passives). Bias lines come from diode-connected devices of a column
+periphery fed by bench currents, so the pixel's own supply current is its power.
+
+## Specification rows
+
+ROW_TABLE
+
+## Curves
+
+### Shaper pulse
+
+![Shaper pulse at each corner](plots/shaper_pulse.png)
+
+The isolated 2400 e hit of `make pairs` at each corner, extracted core. The pulse ends where the
+discharge starts, and the small swings after it come from amp's kicks at the start and end of the
+discharge pulse.
+
+### Noise contributors
+
+![Noise contributors at tt](plots/noise_contributors.png)
+
+NOISE_TEXT
+
+### Threshold dispersion
+
+![Threshold before and after trim](plots/threshold_dispersion.png)
+
+TRIM_TEXT
+
+### S-curve
+
+SCURVE_TEXT
+
+### Double-pulse resolution
+
+![Pairs of hits](plots/pairs.png)
+
+PAIRS_TEXT
+
+### Core layout
+
+![Core layout](plots/core_layout.png)
+
+The core measures 144.3 by 45.7 um (6599 um2). It is DRC and LVS clean in
+`signoff run signoff/core.toml`.
