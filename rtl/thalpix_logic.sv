@@ -1,8 +1,9 @@
-// Photon counter and test-mode sequencer of one thalpix channel.
-// count advances on every rising edge of hit, which carries the fire latch output, stops at 4095 and is cleared
-// asynchronously while rst_n is low. The test-mode sequencer is not built yet, so inj and busy are held low.
-// Once built, it runs on clk (10 MHz) and fires n_inj injections at the programmed period, and every inj pulse
-// stays high for about 0.3 us and then low for at least 1.5 us whatever period is programmed.
+// Photon counter and test-mode sequencer of one thalpix channel. The 12-bit counter advances on every
+// rising edge of hit (the fire latch output), stops at 4095 and is cleared while rst_n is low. A rising
+// start with test_en high makes the sequencer fire n_inj pulses on inj, one every period clk cycles, with
+// busy high until the last pulse has recovered. Each pulse is high for 3 cycles and low for at least 15,
+// because its falling edge injects the opposite charge and the Krummenacher needs about 1.5 us to remove
+// it, so a period under 18 cycles is stretched to 18.
 
 `timescale 1ns / 1ps
 
@@ -19,6 +20,9 @@ module thalpix_logic (
     output logic [11:0] count
 );
 
+    localparam logic [15:0] HIGH_CYCLES = 16'd3;
+    localparam logic [15:0] MIN_PERIOD  = 16'd18;
+
     // hit counter
     always_ff @(posedge hit or negedge rst_n) begin
         if (!rst_n)
@@ -28,7 +32,61 @@ module thalpix_logic (
     end
 
     // test sequencer
-    assign inj  = 1'b0;
-    assign busy = 1'b0;
+    // start and test_en are synchronous to clk. Only a rising start counts, so a start held high
+    // fires one burst, and one already high when rst_n rises fires none. A start while busy, with
+    // test_en low or with n_inj = 0 is ignored. n_inj and period are taken at the start.
+    logic        start_seen;
+    logic [7:0]  remaining;
+    logic [15:0] length;
+    logic [15:0] age;
+
+    wire trigger    = test_en && start && !start_seen && n_inj != 8'd0;
+    wire period_end = age >= length - 16'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_seen <= 1'b1;
+            busy       <= 1'b0;
+            inj        <= 1'b0;
+            remaining  <= '0;
+            length     <= MIN_PERIOD;
+            age        <= '0;
+        end else begin
+            start_seen <= start;
+
+            if (!busy) begin
+                if (trigger) begin
+                    busy      <= 1'b1;
+                    inj       <= 1'b1;
+                    age       <= '0;
+                    remaining <= n_inj - 8'd1;
+                    length    <= period < MIN_PERIOD ? MIN_PERIOD : period;
+                end
+            end else begin
+                if (age == HIGH_CYCLES - 16'd1)
+                    inj <= 1'b0;
+
+                if (period_end) begin
+                    if (remaining != 8'd0 && test_en) begin
+                        inj       <= 1'b1;
+                        age       <= '0;
+                        remaining <= remaining - 8'd1;
+                    end else begin
+                        busy <= 1'b0;
+                    end
+                end else begin
+                    age <= age + 16'd1;
+                end
+
+                // A falling test_en ends the burst, and it is not resumed. The pulse in flight still
+                // gets its 3 high and 15 low cycles before busy falls.
+                if (!test_en) begin
+                    remaining <= '0;
+                    if (length > MIN_PERIOD)
+                        length <= MIN_PERIOD;
+                end
+            end
+        end
+    end
 
 endmodule

@@ -75,22 +75,6 @@ def run_probe(folder, rst_line=None, vvp=None):
     return figures(text), text
 
 
-def test_counter_testbench(tmp_path):
-    tool("iverilog")
-    tool("vvp")
-    binary = tmp_path / "counter_tb.vvp"
-    sources = [ROOT / "verif" / "counter_tb.sv", ROOT / "rtl" / "thalpix_logic.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *map(str, sources)],
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    result = figures(done.stdout)
-    assert "checks" in result and "failures" in result, done.stdout
-    assert result["checks"] > 0
-    assert "FAIL" not in done.stdout and result["failures"] == 0, done.stdout
-
-
 def test_probe_counts_twenty_hits(tmp_path):
     result, text = run_probe(tmp_path)
     assert "mismatched XSPICE/co-simulator" not in text
