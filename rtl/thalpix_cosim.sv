@@ -19,8 +19,13 @@ module thalpix_cosim #(
     logic        inj, busy;
     logic [11:0] count;
 
+    // d_cosim passes the outputs on when they change, and the registers' X from time 0 is no
+    // change, so the outputs are held at 0 until the first delta. ngspice then gets the X.
+    logic settled = 1'b0;
+    initial #0 settled = 1'b1;
+
     assign {hit, rst_n, clk, test_en, start} = pins_in;
-    assign pins_out = {count, inj, busy};
+    assign pins_out = settled ? {count, inj, busy} : '0;
 
     thalpix_logic logic_core (
         .clk     (clk),

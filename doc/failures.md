@@ -147,3 +147,18 @@ small change, with no pattern. The options now put 1 TOhm from every node to gro
 fixture sets the shaper's nodes to vref_sh, where they sit at DC. Going straight to gmin stepping
 (noopiter) broke the supply-ramp start of the power bench, and node damping stopped one trim
 sample with a time step too small at a trip, so neither is used.
+
+## Logic
+
+**The co-simulation looked dead once the sequencer was in.** d_cosim passes an output on to ngspice
+only when Icarus reports a change. The counter had been X from time 0 next to inj and busy tied to 0,
+and those constants changed at time 0, which carried the X along. With inj and busy in registers
+nothing changed until the reset edge, every bit read a known 0 at 8 ns, and `cosim_alive` was 0 in
+the testmode bench and the probe. The co-simulation wrapper now holds its outputs at 0 for the first
+delta at time 0, so ngspice gets the unknown counter until the reset edge.
+
+**Half an injection before reset.** An unknown inj comes out of a dac_bridge at the level its
+out_undef gives. At vdd/2 the injector's switch would sit half on from the operating point until the
+reset edge at 10 ns, and the step back at reset would leave charge that the Krummenacher needs more
+than 1 us to remove, right up to the first injection. The testmode bench's inj bridge gives 0 V for
+an unknown.
