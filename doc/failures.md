@@ -156,9 +156,3 @@ and those constants changed at time 0, which carried the X along. With inj and b
 nothing changed until the reset edge, every bit read a known 0 at 8 ns, and `cosim_alive` was 0 in
 the testmode bench and the probe. The co-simulation wrapper now holds its outputs at 0 for the first
 delta at time 0, so ngspice gets the unknown counter until the reset edge.
-
-**Half an injection before reset.** An unknown inj comes out of a dac_bridge at the level its
-out_undef gives. At vdd/2 the injector's switch would sit half on from the operating point until the
-reset edge at 10 ns, and the step back at reset would leave charge that the Krummenacher needs more
-than 1 us to remove, right up to the first injection. The testmode bench's inj bridge gives 0 V for
-an unknown.
