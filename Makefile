@@ -9,7 +9,7 @@ COSIM   := $(BUILD)/cosim/thalpix_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRAIN   := $(BUILD)/signoff/thalpix.sim.train/spec/train/tt
 
-.PHONY: all cosim tables train test check crossings crossing-runs
+.PHONY: all cosim tables train test check crossings crossing-runs flow
 
 all: cosim
 
@@ -32,6 +32,10 @@ test:
 
 check: cosim test
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# thalpix_logic through the stock OpenROAD flow (the flow bench runs the same script)
+flow:
+	$(PYTHON) flow/run.py --out $(BUILD)/flow
 
 # core layout: GDS from the kit's PCells, and its picture
 CORE_GDS := $(BUILD)/gds/core.gds

@@ -89,10 +89,10 @@ Second review
        the charge back before the shaper peaks (gain reads 27 % low), and a 50 % duty cycle at 2 us
        leaves 1 us for recovery (about 50 e error on the next injection).
      - major
-     - clk is 10 MHz. The sequencer must hold inj high for about 0.3 us and then low for at least
-       1.5 us whatever period is programmed. This rule is written in ``rtl/thalpix_logic.sv``. The
-       testmode bench already drives inj this way.
-     - testmode bench (row ``testmode_peak_dev_pct``); the sequencer is not built yet
+     - clk is 10 MHz. The sequencer holds inj high for 3 cycles (0.3 us) and then low for at least
+       15 (1.5 us) whatever period is programmed, so a shorter period is stretched to 18 cycles. The
+       testmode bench fires its injections from the sequencer.
+     - logic bench (row ``logic_failures``), testmode bench (row ``testmode_peak_dev_pct``)
    * - S3
      - The trim code's direction was not fixed, and the code-picking function was never run against
        the circuit. With the wrong sign a pixel 6 mV high ends 12 mV high.

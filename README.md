@@ -21,9 +21,9 @@ the gm/ID tables in `sizing/tables/` (made by `sizing/gmid.py`). The core (CSA, 
 discharge control and injector) is drawn by `layout/core.py` with gdstk from the kit's KLayout
 PCells. It measures 144.3 by 45.7 um (6599 um2) and is DRC and LVS clean in
 `signoff run signoff/core.toml`, which also holds the core's own row. Every bench of the channel
-simulates the core's extracted netlist, while the shaper, discriminator and trim DAC stay schematic. The counter is SystemVerilog in
-`rtl/` and runs inside the ngspice benches through d_cosim and Icarus. It is clocked by the fire
-latch output `fired`, which gives exactly one full-width edge for each discharge sequence.
+simulates the core's extracted netlist, while the shaper, discriminator and trim DAC stay schematic. The counter and the test
+sequencer are SystemVerilog in `rtl/` and run inside the ngspice benches through d_cosim and Icarus.
+The counter is clocked by the fire latch output `fired`, which gives exactly one full-width edge for each discharge sequence.
 
 ## Results
 
@@ -54,7 +54,8 @@ The trim rows come from the 30 fixed-seed mismatch samples of the same run, at t
 the mismatch count are the project's own rows, and so are three more. 5 ke linearity also holds with
 fast transistors and fast passives at 1.08 V (-2.7 % at 0 C, -3.9 % at 70 C), a fire input that
 chatters gives one `fired` edge (chatter bench), and an injected peak lies within 1 % of the first
-injection's (testmode bench, 0.23 / 0.39 / 0.07 %).
+injection's (testmode bench with the injections from the sequencer, `signoff sim` at each corner:
+0.22 / 0.39 / 0.06 %).
 
 In the 10 mismatch samples at ff_hot every sample counts its 5 hits, but amp's rest after the first
 discharge lies between -54 and +24 mV from the Krummenacher's, against -28 mV on nominal devices,
@@ -74,9 +75,75 @@ and 1 minute a sample. With four or five simulations at a time (`signoff sim`) t
 167 and a mismatch sample 42 to 57 CPU-seconds. A trim sample takes 31 to 46 CPU-seconds, and
 `.ci/run` took 12 minutes on 8 cores.
 
-The model, the S-curve fit, the test sequencer, the logic flow and the datasheet are not built yet,
-so their rows are open. `signoff/pending` lists every open item with its reason, among them the two
+The model, the S-curve fit and the datasheet are not built yet, so their rows are open. `signoff/pending` lists every open item with its reason, among them the two
 crossings where the channel still misses a row.
+
+## Logic
+
+`rtl/thalpix_logic.sv` holds the photon counter and the test sequencer. The counter advances on each
+rising edge of `hit`, which carries the fire latch output `fired` in the channel, stops at 4095 and is
+cleared while `rst_n` is low. The sequencer runs on the 10 MHz `clk`. When `start` rises with
+`test_en` high, it fires `n_inj` pulses on `inj`, one every `period` clock cycles, and holds `busy`
+high until the last pulse has had its low time. Each pulse is high for 3 cycles (0.3 us) and then low
+for at least 15 (1.5 us), because the falling edge of inj injects the opposite charge and the
+Krummenacher needs that long to remove it, so a period under 18 cycles is stretched to 18. With
+n_inj = 4 and period = 20, for example, the pulses rise at 0, 2, 4 and 6 us and busy falls at 8 us.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | sequencer clock, 10 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| hit | in | 1 | counter clock, at least 125 ns between rising edges |
+| test_en | in | 1 | test mode enable |
+| start | in | 1 | a rising edge starts a burst |
+| n_inj | in | 8 | pulses in a burst |
+| period | in | 16 | clk cycles from one pulse to the next |
+| inj | out | 1 | injector switch |
+| busy | out | 1 | high while a burst runs |
+| count | out | 12 | hits counted, saturating at 4095 |
+
+start and test_en are synchronous to clk, and n_inj and period are taken when the burst starts. A
+start that stays high fires one burst, and one that is already high when rst_n rises fires none. A
+start while busy, with test_en low or with n_inj = 0 is ignored. When test_en falls during a burst,
+no new pulse starts, the pulse in flight keeps its 3 high and 15 low cycles, and then busy falls. The
+burst does not resume when test_en rises again.
+
+In the channel benches the logic runs in Icarus through d_cosim (`rtl/thalpix_cosim.sv`). d_cosim
+carries only logic levels, so n_inj = 4 and period = 20 are fixed when the vvp is built. The testmode
+bench drives clk, rst_n, test_en and start from sources, and inj reaches the injector through a
+dac_bridge and 1 kOhm.
+
+`verif/logic_tb.sv` compares the outputs every clock cycle with a reference model written in the
+testbench, a pulse schedule for the sequencer and a saturating count for the counter. Its stimulus
+is directed and random from a fixed seed: periods of 0, 1, 17, 18, 19, 20 and 65535, bursts of 0, 1
+and 255 pulses, start held high or repeated while busy, test_en dropped at several points, reset in
+a burst, hits during bursts, and saturation. `verif/reset_tb.sv` drives every input unknown or
+random while rst_n is low, keeps start, n_inj and period unknown while test_en is low afterwards,
+and counts the output bits that are ever X or Z from the first reset edge on. Both are RTL
+simulations. The routed netlist is not simulated.
+
+`make flow`, like the flow bench, runs `flow/run.py`. It calls the stock OpenROAD-flow-scripts in
+`$FLOW_HOME` for platform ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc` up to `finish`,
+on 2 cores with OR_SEED = 1, and writes every file into its run folder (`$SIGNOFF_DIR`, or
+`build/flow`). The constraints give clk 100 ns and hit 125 ns as asynchronous clocks, 0.25 ns of
+uncertainty and a 5 % derate, early and late. The script then times the routed block with its
+extracted parasitics, in one OpenROAD session for the slow Liberty (1.08 V, 125 C) and one for the
+fast (1.32 V, -40 C), and prints the violations left after detailed routing and the worst setup and
+hold slack of the two. Any failed step, missing report or unreadable line stops it without a
+figure. The flow's `make lvs` fails as installed, so the script does not call it and the routed
+logic has no LVS.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Logic bench failures (of 996,940 checks) | 0 | 0 | `signoff sim signoff/thalpix.toml logic` |
+| Output bits unknown after reset (10,446 samples) | 0 | 0 | `signoff sim signoff/thalpix.toml reset` |
+| Violations after detailed routing | 0 | 0 | `python3 flow/run.py` |
+| Worst setup slack, slow and fast (ns) | 0 min | 75.91 | `python3 flow/run.py` |
+| Worst hold slack, slow and fast (ns) | 0 min | 0.095 | `python3 flow/run.py` |
+
+The hold slack includes the 0.25 ns of uncertainty. The block has 502 cells, 55 of them flip-flops,
+in 6845 um2 after synthesis, placed in a core of 140 by 140 um because the power ring needs 100 um
+or more.
 
 ## Running it
 
@@ -96,11 +163,12 @@ rewriting `doc/crossings.md`, whose last run on the extracted core took 38 CPU-m
 
     make crossings
 
-`make layout-plot` redraws `doc/plots/core_layout.png` from the GDS.
+`make layout-plot` redraws `doc/plots/core_layout.png` from the GDS, and `make flow` takes the
+logic through the stock OpenROAD flow into `build/flow`.
 
 `.ci/run` installs the Python packages of `requirements.txt` (gdstk among them) and runs
-`make check`. Both commands need ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit under
-`PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Its last line is the
+`make check`. Both commands need ngspice 45, Icarus Verilog 13, KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with
 `SIGNOFF OPEN`, which CI accepts.
 
@@ -118,7 +186,8 @@ verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pen
 | `sizing/` | gm/ID sweep and its tables |
 | `measure/` | edge count, loop gain, noise contributors and CPU time read from bench output |
 | `calib/` | trim code choice |
-| `rtl/`, `verif/` | counter logic, its d_cosim wrapper and Icarus testbench |
+| `rtl/`, `verif/` | counter and test sequencer, their d_cosim wrapper, the self-checking and reset testbenches |
+| `flow/` | configuration, constraints and script for the stock OpenROAD flow |
 | `signoff/` | sign-off configurations of the channel and the core, locked limits, open items |
 | `crossings/` | crossing corners and the script that writes their table |
 | `doc/` | design review, design failures, crossing table, plots |
