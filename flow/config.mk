@@ -9,7 +9,8 @@ export VERILOG_FILES      = $(FLOW_SOURCE)/../rtl/thalpix_logic.sv
 export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The power ring needs a core of at least 100 um, 20 um inside the die.
+# The power ring needs a core of at least 100 um, 20 um inside the die. In a 100 um core the
+# block filled 70 % and detailed routing took 334 s, so the core is 140 um.
 export DIE_AREA  = 0 0 180 180
 export CORE_AREA = 20 20 160 160
 export PLACE_DENSITY = 0.5

@@ -18,7 +18,8 @@ CORNER_LIBS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-# The platform's tracks miss the cells' 0.48 by 0.42 um grid, and pin access then took minutes.
+# The platform's tracks miss the cells' 0.48 by 0.42 um grid, and pin access took 5 CPU-minutes
+# on them instead of 1.
 TRACKS = "".join(f"make_tracks {layer} -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42\n"
                  for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"))
 TRACKS += ("make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28\n"

@@ -137,13 +137,14 @@ logic has no LVS.
 |---|---|---|---|
 | Logic bench failures (of 996,940 checks) | 0 | 0 | `signoff sim signoff/thalpix.toml logic` |
 | Output bits unknown after reset (10,446 samples) | 0 | 0 | `signoff sim signoff/thalpix.toml reset` |
-| Violations after detailed routing | 0 | 0 | `python3 flow/run.py` |
-| Worst setup slack, slow and fast (ns) | 0 min | 75.91 | `python3 flow/run.py` |
-| Worst hold slack, slow and fast (ns) | 0 min | 0.095 | `python3 flow/run.py` |
+| Violations after detailed routing | 0 | 0 | `signoff sim signoff/thalpix.toml flow` |
+| Worst setup slack, slow and fast (ns) | 0 min | 75.91 | `signoff sim signoff/thalpix.toml flow` |
+| Worst hold slack, slow and fast (ns) | 0 min | 0.095 | `signoff sim signoff/thalpix.toml flow` |
 
-The hold slack includes the 0.25 ns of uncertainty. The block has 502 cells, 55 of them flip-flops,
-in 6845 um2 after synthesis, placed in a core of 140 by 140 um because the power ring needs 100 um
-or more.
+The slack comes from the routed layout with the flow's extracted parasitics, and the hold slack
+includes the 0.25 ns of uncertainty. The block has 502 cells, 55 of them flip-flops, in 6845 um2
+after synthesis. The power ring needs a core of 100 um or more, and the core is 140 by 140 um so
+that detailed routing stays short (132 s against 334 s in a 100 um core).
 
 ## Running it
 

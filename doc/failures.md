@@ -156,3 +156,9 @@ and those constants changed at time 0, which carried the X along. With inj and b
 nothing changed until the reset edge, every bit read a known 0 at 8 ns, and `cosim_alive` was 0 in
 the testmode bench and the probe. The co-simulation wrapper now holds its outputs at 0 for the first
 delta at time 0, so ngspice gets the unknown counter until the reset edge.
+
+**Routing the logic took over 5 minutes.** In a 100 by 100 um core the 502 cells filled about 70 %,
+and on the platform's own tracks, which miss the cells' grid, pin access alone took 5 CPU-minutes.
+The flow script now gives tracks on the 0.48 by 0.42 um grid with a layer adjustment of 0.3, which
+brought pin access down to about 1 CPU-minute, and the core is 140 um, where detailed routing takes
+132 s instead of 334 s.
