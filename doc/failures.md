@@ -198,3 +198,18 @@ linear. The second hit is now 10 ke, which drives the pair close to its limit, a
 left the input's row without a usable pivot, so ngspice reported a singular matrix and fell back to
 the transient's own operating point. The model deck now sets nodesets at the rest levels, and any
 singular matrix fails the bench.
+
+## Logic
+
+**The co-simulation looked dead once the sequencer was in.** d_cosim passes an output on to ngspice
+only when Icarus reports a change. The counter had been X from time 0 next to inj and busy tied to 0,
+and those constants changed at time 0, which carried the X along. With inj and busy in registers
+nothing changed until the reset edge, every bit read a known 0 at 8 ns, and `cosim_alive` was 0 in
+the testmode bench and the probe. The co-simulation wrapper now holds its outputs at 0 for the first
+delta at time 0, so ngspice gets the unknown counter until the reset edge.
+
+**Routing the logic took over 5 minutes.** In a 100 by 100 um core the 502 cells filled about 70 %,
+and on the platform's own tracks, which miss the cells' grid, pin access alone took 5 CPU-minutes.
+The flow script now gives tracks on the 0.48 by 0.42 um grid with a layer adjustment of 0.3, which
+brought pin access down to about 1 CPU-minute, and the core is 140 um, where detailed routing takes
+132 s instead of 334 s.
