@@ -4,7 +4,7 @@ thalpix chatter: a fire input that rises, falls and rises again gives one fired 
 * core alone, loaded by the shaper, with fire from the bench
 Xcore in amp amp out fire fired rst dis_ctl dis_ctl inj vtest_hi vtest_lo vref
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse vdd 0 core
-Xshaper out sh sh vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
+Xshaper out sh sh dis_ctl vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
 
 * A 2400 e hit at 0.2 us, and fire as near threshold with noise: high 3 ns, low 2 ns, high 15 ns.
 .param q_hit=384a t_hit=0.2u

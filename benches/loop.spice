@@ -1,10 +1,10 @@
 thalpix loop: charge loop at amp/fb idle and with the discharge held on, and the shaper loop
 .include fixture.spice
 
-* blocks joined as in the channel, with both loops open
+* blocks joined as in the channel, with both loops open and the shaper's reset open
 Xcore in amp fb out hit fired rst dis_ctl dis inj vtest_hi vtest_lo vref
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse vdd 0 core
-Xshaper out sh shaper_fb vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
+Xshaper out sh shaper_fb 0 vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
 Xdisc sh vth hit trim_p trim_n vb_disc vdd 0 disc
 Xtrim code0 code1 code2 code3 code4 code5 trim_p trim_n vb_trim vdd 0 trimdac
 

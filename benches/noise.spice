@@ -1,6 +1,14 @@
 thalpix noise: ENC from .noise at the shaper output over the charge gain
 .include fixture.spice
-.include channel_top.spice
+
+* The channel as in channel_top.spice, but with the shaper's reset tied open. On dis_ctl it closed
+* a loop from the fire latch through the shaper back to the latch, and ngspice then found no
+* operating point for .noise at any corner. At idle dis_ctl is low, so the switch is open either way.
+Xcore in amp amp out hit fired rst dis_ctl dis_ctl inj vtest_hi vtest_lo vref
++ vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse vdd 0 core
+Xshaper out sh sh 0 vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
+Xdisc sh vth hit trim_p trim_n vb_disc vdd 0 disc
+Xtrim code0 code1 code2 code3 code4 code5 trim_p trim_n vb_trim vdd 0 trimdac
 
 * The pulse sets the charge gain. It fires the discriminator, and the discharge comes after the
 * peak. The threshold stays 72 mV above the rest level, so the operating point has hit low.

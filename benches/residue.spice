@@ -4,7 +4,7 @@ thalpix residue: change of amp's level before a hit from one discharged hit to t
 * core alone, loaded by the shaper, with fire from the bench
 Xcore in amp amp out fire fired rst dis_ctl dis_ctl inj vtest_hi vtest_lo vref
 + vb_load vb_casp vb_casn vb_fol vb_krum vb_dis vb_dly vb_pulse vdd 0 core
-Xshaper out sh sh vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
+Xshaper out sh sh dis_ctl vref_sh vb_sh vb_shp vb_shcasp vb_shcasn vdd 0 shaper
 
 * Four 2400 e hits at 250 ns. Fire rises 28 ns after each hit and stays high 30 ns, about as
 * the discriminator fires at tt with its threshold at half the peak.
