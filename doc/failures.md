@@ -101,6 +101,15 @@ from 41 to 26 mV 125 ns after the hit, but at ss_cold the second hit of the 125 
 the longer hold and was lost, so the shortest spacing with both hits counted rose from 125 to
 150 ns. The reset follows dis_ctl alone.
 
+**No operating point for .noise once the shaper had its reset.** With the reset switch's gate on
+dis_ctl, a loop ran from the fire latch through the shaper and the discriminator back to the latch,
+and gmin stepping, source stepping and the transient operating point all failed for .noise at tt
+and at every crossing. Nodesets on the bias lines, amp or dis_ctl, and a buffer in front of the
+gate, changed nothing. With the gate tied low the noise bench converged as before (72.8 e at tt),
+so the noise bench, which measures the idle channel where dis_ctl is low, ties the reset open. The
+loop bench does the same, and the benches that place the core and shaper themselves (chatter,
+residue) wire the reset to dis_ctl as the channel does.
+
 **Firing kicked the shaper output.** The hysteresis sink's node jumped and coupled 10 to 14 mV into
 the shaper through vb_disc. Its current is now steered between trim_n and vdd, and the kick is about
 2 mV.
