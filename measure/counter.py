@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.edges import EdgeError, read_wrdata_vectors  # noqa: E402
+from measure.edges import EdgeError, level_at, read_wrdata_vectors  # noqa: E402
 
 BITS = 12
 ONE_LEVEL = 0.75
@@ -32,18 +32,6 @@ def read_bits(path):
     if len(vectors) != BITS:
         raise CounterError(f"{path}: {len(vectors)} vectors, expected the {BITS} counter bits")
     return times, vectors
-
-
-def level_at(times, values, time):
-    """Linear interpolation at a time inside the file's span, as `meas tran find at=` gives it."""
-    if not times[0] <= time <= times[-1]:
-        raise CounterError(f"the file spans {times[0]:g} to {times[-1]:g} s, so it holds no level at {time:g} s")
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            t0, t1 = times[index - 1], times[index]
-            v0, v1 = values[index - 1], values[index]
-            return v1 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return values[-1]
 
 
 def is_unknown(level):
@@ -76,7 +64,10 @@ def readout(path, vdd, early=EARLY_TIME):
         raise CounterError(f"the early time {early:g} s is not before the file's end at {times[-1]:g} s")
 
     count, unknown = decode([values[-1] / vdd for values in bits])
-    early_level = level_at(times, bits[0], early) / vdd
+    try:
+        early_level = level_at(times, bits[0], early) / vdd
+    except EdgeError as error:
+        raise CounterError(str(error)) from None
     if not -LEVEL_MARGIN <= early_level <= 1 + LEVEL_MARGIN:
         raise CounterError(f"bit 0 sits at {early_level:.3f} of the supply at {early:g} s, not a logic level (wrong --vdd?)")
     return {"count": count, "unknown_bits": unknown, "cosim_alive": int(is_unknown(early_level))}

@@ -64,6 +64,18 @@ def read_wrdata(path, vector=0):
     return times, vectors[vector]
 
 
+def level_at(times, values, time):
+    """Linear interpolation at a time inside the file's span, as `meas tran find at=` gives it."""
+    if not times[0] <= time <= times[-1]:
+        raise EdgeError(f"the file spans {times[0]:g} to {times[-1]:g} s, so it holds no level at {time:g} s")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            return v1 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return values[-1]
+
+
 def rising_edges(times, values, vdd, low=LOW_FRACTION, high=HIGH_FRACTION):
     """Times at which the signal rises through high * vdd after it was last below low * vdd.
 

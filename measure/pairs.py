@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure.edges import EdgeError, read_wrdata, rising_edges  # noqa: E402
+from measure.edges import EdgeError, level_at, read_wrdata, rising_edges  # noqa: E402
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?s?$", re.I)
@@ -56,17 +56,6 @@ def read_pairs(deck_text):
         if following - (first + spacing) < WINDOW_AFTER:
             raise PairError(f"the pair at {first * 1e6:g} us leaves under {WINDOW_AFTER * 1e6:g} us before the next")
     return pairs
-
-
-def level_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise PairError(f"{time * 1e9:g} ns lies outside the run")
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            t0, t1 = times[index - 1], times[index]
-            v0, v1 = values[index - 1], values[index]
-            return v1 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return values[-1]
 
 
 def peak(times, values, start, stop):

@@ -100,7 +100,7 @@ def test_nothing_resolved_gives_none():
 def test_run_too_short_for_a_window_fails():
     hits = [(0.3e-6, 0.14), (1e-6, 0.14)]
     times, shaper, fired = waveforms(hits, fires=[0.31e-6], end=1.05e-6)
-    with pytest.raises(pairs.PairError, match="no samples|outside"):
+    with pytest.raises((pairs.PairError, pairs.EdgeError), match="no samples|no level"):
         pairs.analyse(times, shaper, fired, VDD, pairs.read_pairs(DECK))
 
 
