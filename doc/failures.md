@@ -198,3 +198,31 @@ linear. The second hit is now 10 ke, which drives the pair close to its limit, a
 left the input's row without a usable pivot, so ngspice reported a singular matrix and fell back to
 the transient's own operating point. The model deck now sets nodesets at the rest levels, and any
 singular matrix fails the bench.
+
+## Scan bench
+
+Figures in this part are from the scan bench (`signoff sim signoff/thalpix.toml scan`) and the
+noise bench at the corner named, on the extracted core with the schematic shaper, discriminator
+and trim DAC.
+
+**The noise bench's .noise operating point failed at tt.** With the noise bench's nodesets (the fire
+latch cleared and amp at vref) gmin stepping, source stepping and the transient operating point all
+failed for the .noise analysis, so `signoff sim signoff/thalpix.toml noise --corner tt` gave no
+ENC, while the transient of the same run converged. The same nodesets also stopped the transient
+operating point at ss_cold. The scan bench finds the chain's operating point as the transient
+benches do, with the latch cleared by .ic, and its .noise run sets a nodeset on every node of that
+point, so its Newton starts at the solution. It reads 72.8 e at tt and 65.3 e at ss_cold. The noise
+bench itself is not changed here.
+
+**The noise source's first level stayed on the sensor.** With the seeded source in series with the
+sensor, ngspice took the source's random level at time 0 into the operating point. Once the source
+moved on, that level acted as a lasting step of 200 e rms on the input, and sh carried 9 mV rms
+20 to 50 ns into each trial against 4.3 mV later. The source is now multiplied by a ramp from 0 over
+its first ns, so the operating point sees 0 V, and the spread of sh over the trials rises straight to
+its final value by about 100 ns.
+
+**The noiseless trip moved with the time step.** The discriminator's lag decides whether a pulse
+that just reaches the threshold trips, and with a largest step of 1 ns the noiseless trip of 2400 e
+read 135.80 mV at tt against 136.12 mV with 0.5 ns or 0.25 ns. The scan's own trials barely moved,
+because the noise source's 2 ns draws keep their steps short, so the fitted threshold lay 0.24 %
+away from a trip that was itself off. Every model run of the bench now keeps to 0.5 ns.
