@@ -106,3 +106,14 @@ $(PAIRS_DIR)/%.log:
 	mkdir -p $(@D)
 	$(SIGNOFF) sim $(RECORDS_CONFIG) pairs --corner $* -j 1 --out $(PAIRS_DIR)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
+
+# Long threshold scan of the model at tt, its table and its plot for the datasheet
+SCURVE_DIR := $(BUILD)/scurve
+
+.PHONY: scurve
+
+scurve: gds model
+	rm -rf $(SCURVE_DIR)
+	$(SIGNOFF) sim $(RECORDS_CONFIG) scurve --corner tt -j 1 --out $(SCURVE_DIR)
+	$(PYTHON) calib/scurve_record.py $(SCURVE_DIR)/spec/scurve/tt --command "make scurve" --corner tt \
+	  --output doc/scurve.md --plot doc/plots/scurve_tt.png
