@@ -75,7 +75,7 @@ and 1 minute a sample. With four or five simulations at a time (`signoff sim`) t
 `.ci/run` took 12 minutes on 8 cores.
 
 The test sequencer, the logic flow and the datasheet are not built yet, so their rows are open.
-The S-curve fit and the model are built, and the fit's two rows wait for the scan bench on the model.
+The S-curve fit, the model and the scan bench on the model are built.
 `signoff/pending` lists every open item with its reason, among them the two crossings where the
 channel still misses a row.
 
@@ -135,6 +135,46 @@ with a width of 98 mV (1.95 nA and 61 mV at tt). Its small-signal conductance st
 AC run within 1.2 %. The planted fault `fault_circuit_gain` draws Cf2 at twice its area. The pulse
 bench at tt then reads 38.7 uV/e, and the model bench's Cf2 rises from 11.35 to 27.1 fF.
 
+## Scan bench
+
+The `scan` bench (`calib/scan.py`) runs the S-curve fit on the model as a tester would run it on a
+pixel. At its corner it makes the model's block runs and the transistor chain's .noise run itself,
+and then gives the model a seeded noise source (trrandom, a gaussian level drawn every 2 ns) in
+series with the sensor, where the input device's series noise acts. The source is sized from the
+model's AC transfer from the source to sh and the source's own spectrum, so that sh carries the
+chain's ENC times its gain (4.32 mV rms at tt). A run of the model without hits must read the same
+rms within 10 % (4.39 mV at tt). The set threshold is the noiseless model's trip for 2400 e, found
+to 0.02 mV on two grids of channels without noise.
+
+The scan has 21 thresholds from 3 sigma below that trip to 3 sigma above it, with 250 hits of
+2400 e at each. Each threshold has its own copy of the model with its own noise source, so its
+discriminator counts and its own latch starts the discharge, and the 21 points are independent as
+a tester's are. All copies run in one transient, and every trial starts from the operating point
+with 150 ns of noise before the hit. A tester instead spaces its injections until the channel is
+back at rest, which takes the model about 2 us after a discharged hit. A trial counts when hit
+rises, and `calib/scurve.py` fits the falling S-curve. The errors below are the fit's own
+statistical ones (one sigma).
+
+| Corner | ENC .noise (e) | ENC fit (e) | Error (%) | Threshold set (mV) | Threshold fit (mV) | Error (%) | CPU-seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 106 |
+| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 106 |
+| ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 100 |
+
+The rows `fit_enc` (10 % at most) and `fit_thr` (2 % at most) hold at the three corners. These
+figures come from `signoff sim signoff/thalpix.toml scan --corner CORNER`, that is the model with
+its parameters from the extracted core and the schematic shaper and discriminator, against the ENC
+from .noise of the extracted core with the schematic shaper, discriminator and trim DAC. The CPU
+time counts the block runs, the chain's two runs, the model's runs and the Python, with at most two
+simulations sharing the machine.
+
+The fitted ENC reads 1 to 4 % low. The model's discriminator must see sh above the threshold for
+about its delay of 10 ns before it trips, so the noiseless model trips on 2400 e at a threshold
+4.3 % below the peak (2400 e times the chain's gain) at tt, 2.4 % at ss_cold and 10.5 % at ff_hot,
+and the noise is averaged over that time. The S-curve is therefore narrower than sh's rms (by 7 %
+at tt and 11 % at ff_hot), and the scan's lower gain (the trip over the charge) puts most of that
+back, because the ENC is the width over that gain.
+
 ## Running it
 
 The main job builds the core's GDS, runs the 20-pulse train at tt, prints its count and writes
@@ -173,9 +213,9 @@ verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pen
 | `layout/` | the core's gdstk script, its PCell maker and its picture |
 | `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search |
 | `sizing/` | gm/ID sweep and its tables |
-| `measure/` | edge count, counter readout, loop gain, noise contributors and CPU time read from bench output |
+| `measure/` | edge count, counter readout, loop gain, noise contributors, scan figures and CPU time read from bench output |
 | `model/` | Verilog-A model of the chain, its parameter fits from block runs, the model bench |
-| `calib/` | S-curve fit and trim code choice |
+| `calib/` | S-curve fit, trim code choice, scan bench on the model and its long record |
 | `rtl/`, `verif/` | counter logic, its d_cosim wrapper and Icarus testbench |
 | `signoff/` | sign-off configurations of the channel and the core, locked limits, open items |
 | `crossings/` | crossing corners and the script that writes their table |
