@@ -25,7 +25,7 @@ SENSOR = 100e-15
 SEED = 1
 
 # 21 thresholds from 3 sigma below the noiseless trip to 3 sigma above it, 250 trials at each,
-# in one batch of runs
+# all in one run
 POINTS = 21
 SPAN = 3.0
 TRIALS = 250
