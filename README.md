@@ -168,12 +168,20 @@ from .noise of the extracted core with the schematic shaper, discriminator and t
 time counts the block runs, the chain's two runs, the model's runs and the Python, with at most two
 simulations sharing the machine.
 
-The fitted ENC reads 1 to 4 % low. The model's discriminator must see sh above the threshold for
-about its delay of 10 ns before it trips, so the noiseless model trips on 2400 e at a threshold
-4.3 % below the peak (2400 e times the chain's gain) at tt, 2.4 % at ss_cold and 10.5 % at ff_hot,
-and the noise is averaged over that time. The S-curve is therefore narrower than sh's rms (by 7 %
-at tt and 11 % at ff_hot), and the scan's lower gain (the trip over the charge) puts most of that
-back, because the ENC is the width over that gain.
+The fitted ENC reads low, by 0.7 to 3.6 % in these runs and by 4.9 +- 0.9 % at tt in the long
+record below (41 thresholds, 1000 trials at each). The model's discriminator must see sh above the
+threshold for about its delay of 10 ns before it trips, so the noiseless model trips on 2400 e at a
+threshold 4.3 % below the peak (2400 e times the chain's gain) at tt, 2.4 % at ss_cold and 10.5 %
+at ff_hot, and it averages the noise over that time. The S-curve is therefore narrower than sh's
+rms (by 9 % at tt in the long record and 11 % at ff_hot), and the scan's lower gain (the trip over
+the charge) puts most of that back, because the ENC is the width over that gain.
+
+`make scurve` takes that long record at tt in four runs of 250 trials with seeds of their own
+(about 100 CPU-seconds each, 505 in all with the block runs), and writes its table to
+`doc/scurve.md` and its plot to `doc/plots/scurve_tt.png`. The fit gives 69.2 +- 0.7 e against
+72.8 e from .noise, and 136.21 +- 0.04 mV against a noiseless trip of 136.12 mV.
+
+![Threshold scan of the model at tt](doc/plots/scurve_tt.png)
 
 ## Running it
 
@@ -193,7 +201,8 @@ rewriting `doc/crossings.md`, whose last run on the extracted core took 38 CPU-m
 
     make crossings
 
-`make layout-plot` redraws `doc/plots/core_layout.png` from the GDS.
+`make layout-plot` redraws `doc/plots/core_layout.png` from the GDS, and `make scurve` takes the
+model's long threshold scan at tt (about 9 CPU-minutes).
 
 `.ci/run` installs the Python packages of `requirements.txt` (gdstk among them) and runs
 `make check`. Both commands need ngspice 45, OpenVAF, Icarus Verilog 13, KLayout, the IHP SG13G2 kit under
