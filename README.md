@@ -158,7 +158,7 @@ statistical ones (one sigma).
 | Corner | ENC .noise (e) | ENC fit (e) | Error (%) | Threshold set (mV) | Threshold fit (mV) | Error (%) | CPU-seconds |
 |---|---|---|---|---|---|---|---|
 | tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 106 |
-| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 106 |
+| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 112 |
 | ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 100 |
 
 The rows `fit_enc` (10 % at most) and `fit_thr` (2 % at most) hold at the three corners. These
