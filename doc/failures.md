@@ -205,14 +205,15 @@ Figures in this part are from the scan bench (`signoff sim signoff/thalpix.toml 
 noise bench at the corner named, on the extracted core with the schematic shaper, discriminator
 and trim DAC.
 
-**The noise bench's .noise operating point failed at tt.** With the noise bench's nodesets (the fire
+**The noise bench's .noise operating point failed.** With the noise bench's nodesets (the fire
 latch cleared and amp at vref) gmin stepping, source stepping and the transient operating point all
-failed for the .noise analysis, so `signoff sim signoff/thalpix.toml noise --corner tt` gave no
-ENC, while the transient of the same run converged. The same nodesets also stopped the transient
-operating point at ss_cold. The scan bench finds the chain's operating point as the transient
-benches do, with the latch cleared by .ic, and its .noise run sets a nodeset on every node of that
-point, so its Newton starts at the solution. It reads 72.8 e at tt and 65.3 e at ss_cold. The noise
-bench itself is not changed here.
+failed for the .noise analysis, so `signoff sim signoff/thalpix.toml noise` gave no ENC at any of
+the three corners, each run taking 129 to 136 CPU-seconds. At tt and ff_hot the transient of the
+same run converged, and at ss_cold its operating point failed as well. The scan bench finds the
+chain's operating point as the transient benches do, with the latch cleared by .ic, and its .noise
+run sets a nodeset on every node of that point, so its Newton starts at the solution. It reads
+72.8 e at tt, 65.3 e at ss_cold and 88.3 e at ff_hot. The noise bench itself is not changed here,
+so its rows still fail.
 
 **The noise source's first level stayed on the sensor.** With the seeded source in series with the
 sensor, ngspice took the source's random level at time 0 into the operating point. Once the source
