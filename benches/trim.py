@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim bench: one mismatch sample's threshold at mid code, its trim code, and its threshold after trim."""
 
-import math
 import os
 import re
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from calib.scurve import CODES, MID_CODE, pick_code  # noqa: E402
+from measure import spicelog  # noqa: E402
 from measure.netlist import logical_lines  # noqa: E402
 from measure.runtime import RuntimeLogError, cpu_seconds  # noqa: E402
 
@@ -257,7 +257,6 @@ Ihit 0 in 0
 TROUBLE = re.compile(r"^\s*fatal|too small|aborted|non-existent node", re.I | re.M)
 ERRORS = re.compile(r"^\s*error|failed!", re.I | re.M)
 MISSED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", re.I | re.M)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MissedTrip(TrimError):
@@ -266,16 +265,10 @@ class MissedTrip(TrimError):
 
 def figures(log, names):
     """The named figures from an ngspice log, each printed exactly once as 'name = number'."""
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(.*)$", log)
-        if len(lines) != 1:
-            raise TrimError(f"{name} is printed {len(lines)} times in the ngspice log")
-        match = re.match(rf"({NUMBER})(?:\s|$)", lines[0].strip())
-        if not match or not math.isfinite(float(match.group(1))):
-            raise TrimError(f"{name} = '{lines[0].strip()}' is no number")
-        found[name] = float(match.group(1))
-    return found
+    try:
+        return spicelog.figures(log, names)
+    except spicelog.SpiceLogError as error:
+        raise TrimError(str(error)) from None
 
 
 def check_log(log, returncode, names):

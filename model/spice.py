@@ -1,16 +1,15 @@
 """ngspice runs of the model's decks, their logs and their wrdata tables."""
 
-import math
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from measure import spicelog
 from measure.runtime import RuntimeLogError, cpu_seconds
 
 TROUBLE = re.compile(r"^\s*fatal|too small|aborted|non-existent|singular matrix|failed!|^\s*error", re.I | re.M)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SpiceError(Exception):
@@ -28,16 +27,10 @@ def check_log(log, returncode):
 
 def figures(log, names):
     """The named figures from an ngspice log, each printed exactly once as 'name = number'."""
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(.*)$", log)
-        if len(lines) != 1:
-            raise SpiceError(f"{name} is printed {len(lines)} times in the ngspice log")
-        match = re.match(rf"({NUMBER})(?:\s|$)", lines[0].strip())
-        if not match or not math.isfinite(float(match.group(1))):
-            raise SpiceError(f"{name} = '{lines[0].strip()}' is no number")
-        found[name] = float(match.group(1))
-    return found
+    try:
+        return spicelog.figures(log, names)
+    except spicelog.SpiceLogError as error:
+        raise SpiceError(str(error)) from None
 
 
 def read_table(path, columns):
