@@ -121,3 +121,15 @@ scurve: gds model
 	$(SIGNOFF) sim $(RECORDS_CONFIG) scurve --corner tt -j 1 --out $(SCURVE_DIR)
 	$(PYTHON) calib/scurve_record.py $(SCURVE_DIR)/spec/scurve/tt --command "make scurve" --corner tt \
 	  --output doc/scurve.md --plot doc/plots/scurve_tt.png
+
+# Datasheet curves and table from the last `make check` and `make pairs`
+RUN_SPEC := $(BUILD)/signoff/thalpix/spec
+
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) records/datasheet.py pulses $(PAIRS_DIR) --output doc/plots/shaper_pulse.png --command "make pairs"
+	$(PYTHON) records/datasheet.py noise $(RUN_SPEC)/noise/tt/post.log $(RUN_SPEC)/noise/tt/run.log \
+	  --output doc/plots/noise_contributors.png --command "make check"
+	$(PYTHON) records/datasheet.py trim $(RUN_SPEC)/trim --output doc/plots/threshold_dispersion.png --command "make check"
+	$(PYTHON) records/datasheet.py table $(RUN_SPEC)/values.csv --output $(BUILD)/datasheet_rows.md

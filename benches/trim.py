@@ -61,6 +61,7 @@ SAME_TRIP = 50e-6
 # The ends of the specification's temperature range. At tt a trimmed trip moved by about 1 mV
 # between them, well inside the 4 mV window.
 TEMPERATURES = (0, 70)
+RERUN_STEP = 2e-9
 
 
 class TrimError(Exception):
@@ -155,11 +156,17 @@ Cscan_column vb_trim 0 500p
 """
 
 
-def control(end, measures, reruns=()):
-    """The run to `end` with its measures, then each (temperature, end, measures) rerun of the same circuit."""
-    lines = ["save v(sh) v(hit) v(scan_vth)", f"tran 1n {end:.6g} 0 {MAX_STEP:.6g}", *measures]
-    for temperature, rerun_end, rerun_measures in reruns:
-        lines += [f"option temp={temperature:g}", f"tran 1n {rerun_end:.6g} 0 {MAX_STEP:.6g}", *rerun_measures]
+def control(end, measures, reruns=(), temperature=None, step=MAX_STEP):
+    """The run to `end` with its measures, then each (temperature, end, measures) rerun of the same circuit.
+
+    With a temperature the first run is made there instead of at the header's.
+    """
+    lines = ["save v(sh) v(hit) v(scan_vth)"]
+    if temperature is not None:
+        lines.append(f"option temp={temperature:g}")
+    lines += [f"tran 1n {end:.6g} 0 {step:.6g}", *measures]
+    for rerun_temperature, rerun_end, rerun_measures in reruns:
+        lines += [f"option temp={rerun_temperature:g}", f"tran 1n {rerun_end:.6g} 0 {step:.6g}", *rerun_measures]
     lines.append("rusage totalcputime")
     return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
@@ -216,11 +223,12 @@ Ascan_out [{drive}] [{codes}] scan_dac
 """ + control(end + TAIL, measures)
 
 
-def check_deck(segments, supply, probe, header, netlist, temperatures=()):
+def check_deck(segments, supply, probe, header, netlist, temperatures=(), temperature=None, step=MAX_STEP):
     """The second run: the trip of each (code, top, bottom) segment as trip_0, trip_1, ...
 
     The first segment runs again at each of the temperatures, with the same codes and, in the same
-    ngspice run, the same mismatch, and its trip comes out as trip_at_0c, trip_at_70c, ...
+    ngspice run, the same mismatch, and its trip comes out as trip_at_0c, trip_at_70c, ... With a
+    temperature and a largest step, the whole run is made there with that step.
     """
     # No pulse comes, so rst holds the latch clear from the operating point on. The operating
     # point has vth out of reach too, because one near a trip took three times the iterations.
@@ -251,7 +259,7 @@ Vscan_vth scan_vth_source 0 {pwl(vth)}
 Ihit 0 in 0
 {sources}
 
-""" + control(time - TAIL, measures, reruns)
+""" + control(time - TAIL, measures, reruns, temperature, step)
 
 
 TROUBLE = re.compile(r"^\s*fatal|too small|aborted|non-existent node", re.I | re.M)
@@ -261,6 +269,14 @@ MISSED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", re.I | re.M)
 
 class MissedTrip(TrimError):
     pass
+
+
+class StepTooSmall(TrimError):
+    """ngspice stopped an analysis with a time step too small. The log holds what the others printed."""
+
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log
 
 
 def figures(log, names):
@@ -274,6 +290,9 @@ def figures(log, names):
 def check_log(log, returncode, names):
     """The figures of a finished ngspice run, or the reason why it failed."""
     trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
+    stopped = [line for line in trouble if "too small" in line.lower()]
+    if stopped:
+        raise StepTooSmall(f"ngspice failed: {stopped[0]}", log)
     if trouble:
         raise TrimError(f"ngspice failed: {trouble[0]}")
     missed = MISSED.findall(log)
@@ -295,9 +314,22 @@ def simulate(name, text, names):
     try:
         found = check_log(log, done.returncode, names)
         seconds = cpu_seconds(folder / f"{name}.log")
+    except StepTooSmall as error:
+        raise StepTooSmall(f"{path.name}: {error}", error.log) from error
     except (TrimError, RuntimeLogError) as error:
         raise type(error)(f"{path.name}: {error}") from error
     return found, seconds
+
+
+def printed_once(log, names):
+    """Those of the named figures that the log prints exactly once as a number."""
+    found = {}
+    for name in names:
+        try:
+            found.update(figures(log, [name]))
+        except TrimError:
+            pass
+    return found
 
 
 def threshold_mv(trip):
@@ -337,13 +369,28 @@ def main():
     # picked here. Those thresholds are given in electrons at this run's gain, because a gain
     # pulse at each temperature would take the sample over its minute.
     mid = scan["trip_1"]
+    segments = check_segments(mid, lsb, code)
+    reruns = {hot_cold_name(temperature): temperature for temperature in TEMPERATURES}
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        check, second_seconds = simulate("trimmed", check_deck(check_segments(mid, lsb, code), supply, probe, header, netlist,
-                                                               TEMPERATURES),
-                                         ["trip_0", "trip_1", *map(hot_cold_name, TEMPERATURES)])
+        check, second_seconds = simulate("trimmed", check_deck(segments, supply, probe, header, netlist, TEMPERATURES),
+                                         ["trip_0", "trip_1", *reruns])
     except MissedTrip as error:
         raise TrimError(f"{error}: code {code} or the mid code did not trip within {MARGIN * 1000:g} mV of "
                         "where the first run put it, so the second run may have drawn another mismatch sample") from error
+    except StepTooSmall as error:
+        # About one rerun in sixty stopped at its trip with a time step too small, and the same
+        # rerun with 2 or 3 ns steps ran through, so a stopped rerun is made again on its own with
+        # 2 ns. The 27 C trips must be there.
+        check = printed_once(error.log, ["trip_0", "trip_1", *reruns])
+        if "trip_0" not in check or "trip_1" not in check:
+            raise
+        second_seconds = cpu_seconds(folder / "trimmed.log")
+        for name in [name for name in reruns if name not in check]:
+            again, seconds = simulate(f"trimmed_{name}", check_deck(segments[:1], supply, probe, header, netlist,
+                                                                     temperature=reruns[name], step=RERUN_STEP), ["trip_0"])
+            check[name] = again["trip_0"]
+            second_seconds += seconds
     if abs(check["trip_1"] - mid) > SAME_TRIP:
         raise TrimError(f"the mid-code trip moved from {mid:.6f} to {check['trip_1']:.6f} V, "
                         "so the second run drew another mismatch sample")

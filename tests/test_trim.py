@@ -297,3 +297,39 @@ def test_check_segments_put_the_trim_code_where_its_trip_should_lie():
 def test_threshold_is_measured_from_the_global_threshold():
     assert trim.threshold_mv(0.5) == pytest.approx(72.0)
     assert trim.threshold_mv(0.49) == pytest.approx(82.0)
+
+
+# a rerun stopped with a time step too small
+
+STOPPED = """trip_0              =  5.007550e-01
+trip_1              =  5.045561e-01
+ meas tran trip_at_0c find v(scan_vth) when v(hit)=0.6 rise=1 td=1e-07 from=1e-07 to=3e-07 failed!
+trip_at_70c         =  5.010151e-01
+doAnalyses: TRAN:  Timestep too small; time = 2.1125e-07, timestep = 3.125e-21: trouble with node "vb_load"
+tran simulation(s) aborted
+"""
+
+
+def test_time_step_too_small_keeps_the_log():
+    with pytest.raises(trim.StepTooSmall, match="too small") as raised:
+        trim.check_log(STOPPED, 0, ["trip_0", "trip_1", "trip_at_0c", "trip_at_70c"])
+    assert raised.value.log == STOPPED
+
+
+def test_only_the_printed_figures_are_kept():
+    found = trim.printed_once(STOPPED, ["trip_0", "trip_1", "trip_at_0c", "trip_at_70c"])
+    assert found == {"trip_0": 0.500755, "trip_1": 0.5045561, "trip_at_70c": 0.5010151}
+
+
+def test_other_trouble_is_no_stopped_step():
+    with pytest.raises(trim.TrimError, match="non-existent") as raised:
+        trim.check_log("Error: non-existent node scan_vth\n", 0, ["trip_0"])
+    assert not isinstance(raised.value, trim.StepTooSmall)
+
+
+def test_rerun_on_its_own_runs_at_its_temperature_with_its_step():
+    text = trim.check_deck([(27, 0.504, 0.496)], VDD, PROBE, "header.spice", "cells.spice", temperature=0, step=2e-9)
+    control = text[text.index(".control"):]
+    assert control.index("option temp=0") < control.index("tran 1n")
+    assert re.search(r"^tran 1n \S+ 0 2e-09$", control, re.M)
+    assert control.count("option temp") == 1

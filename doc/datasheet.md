@@ -107,13 +107,35 @@ TRIM_TEXT
 
 ### S-curve
 
-SCURVE_TEXT
+![Threshold scan of the model at tt](plots/scurve_tt.png)
+
+A tester scans the threshold (or the injected charge) and fits an erf to the counts with
+`calib/scurve.py`. The 50 % point gives the pulse height or the threshold, and the width gives the
+noise. The plot is the long record of `make scurve` on the Verilog-A model at tt (41 thresholds,
+1000 hits of 2400 e at each), with a seeded noise source sized so that the model's shaper carries
+the transistor chain's .noise ENC. The fit gives 69.2 +- 0.7 e against 72.8 e from .noise, and a
+threshold 0.07 % above the model's noiseless trip. The fit reads the ENC a few per cent low, because
+the discriminator needs about 10 ns above the threshold to trip, so it trips a little below the peak
+and averages the noise over that time. The table is in `doc/scurve.md`.
 
 ### Double-pulse resolution
 
 ![Pairs of hits](plots/pairs.png)
 
-PAIRS_TEXT
+Two 2400 e hits at spacings from 40 to 250 ns, made by `make pairs` on the extracted core. Each
+point is the second peak's height against the isolated pulse's, and a circle marks a pair whose
+second hit was not counted.
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Shortest spacing with both hits counted (ns) | 125 | 125 | 100 |
+| Second peak at 125 ns (%) | -5.9 | -28.5 | -4.3 |
+| Second peak at 250 ns (%) | -0.5 | -0.8 | -1.7 |
+| Deepest swing below rest after an isolated hit (% of the pulse) | -9.5 | -19.8 | -12.1 |
+
+A second hit 40 to 60 ns after the first rides on the first pulse, and the pair counts once. One
+that comes while the discharge runs, up to 100 ns after the first at tt and up to 110 ns at
+ss_cold, is lost, because the discharge pair removes its charge and the shaper is held reset. The table by spacing is in `doc/pairs.md`.
 
 ### Core layout
 

@@ -169,6 +169,12 @@ the 50 ns pair, after the shaper's R3 resistors had warned of terminal voltages 
 It stopped at the same point when run again. With a largest step of 1 ns instead of 2 ns it ran
 through, so the pairs bench uses 1 ns.
 
+**A trim rerun at 0 C stopped at its trip.** In the sign-off run one of 60 temperature reruns
+(sample 16 at 0 C) stopped with a time step too small where hit rose, after the kit's models had
+swung vb_load out of range. The same rerun ran through with largest steps of 2 ns and of 3 ns, and
+both gave the same trip. A rerun that stops so is now made again in an ngspice run of its own at
+that temperature with 2 ns steps. The 27 C trips must still come from the check run.
+
 **Trim over temperature took the sample over its minute.** Running the trim code again at 0 C and
 70 C over the whole check segment added 20 CPU-seconds to a sample of about 50. The check run now
 starts with the trim code, whose ramp begins 0.1 us earlier because the code is already set at the
