@@ -106,7 +106,7 @@ def trim(arguments):
         axis.hist(values, bins=range(900, 1500, 10), alpha=0.7, label=f"{label}, sigma {sigma:.1f} e")
     axis.set_xlabel("threshold (e)")
     axis.set_ylabel("samples")
-    axis.set_title(f"{len(samples['thr_after_e'])} mismatch samples at tt, schematic (`{arguments.command}`)", fontsize=8)
+    axis.set_title(f"{len(samples['thr_after_e'])} mismatch samples at tt, extracted core (`{arguments.command}`)", fontsize=8)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.output)
@@ -134,6 +134,18 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
+# What each bench simulates. Every channel bench has the extracted core with the schematic shaper,
+# discriminator and trim DAC, and the trim bench draws mismatch on that netlist.
+SOURCES = {
+    "model": "model against extracted",
+    "scan": "model",
+    "logic": "RTL",
+    "reset": "RTL",
+    "flow": "routed logic",
+    None: "extracted",
+}
+
+
 def table(arguments):
     values = {}
     with open(arguments.values, newline="") as handle:
@@ -148,9 +160,9 @@ def table(arguments):
         for corner in CORNERS:
             found = [float(record["value"]) for record in records if record["where"].split(",")[0].split(" ")[0] == corner]
             cells.append("" if not found else f"{found[0]:.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}")
-        source = sorted({record["netlist"] for record in records})
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {', '.join(source)} |")
+        source = SOURCES.get(row["figure"].split(".")[0], SOURCES[None])
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
     Path(arguments.output).write_text("\n".join(lines) + "\n")
 
 

@@ -21,6 +21,12 @@ name = "spread"
 figure = "trim.thr_before_e"
 stretch = true
 unit = "e rms"
+
+[[spec]]
+name = "fit"
+figure = "scan.enc_err_pct"
+max = 10
+unit = "%"
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -31,6 +37,7 @@ count,tt,20,counts,extracted
 count,ss_cold,20,counts,extracted
 count,ff_hot,19,counts,extracted
 spread,"tt, sigma of 30 samples",68.4,e rms,schematic
+fit,tt,2.6,%,schematic
 """
 
 
@@ -42,7 +49,8 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     lines = (tmp_path / "table.md").read_text().splitlines()
     assert lines[2] == "| gain | at least 40 | uV/e | 59.3 | 57.7 | 57.5 | extracted |"
     assert lines[3] == "| count | 20 | counts | 20 | 20 | 19 | extracted |"
-    assert lines[4] == "| spread (stretch) | reported | e rms | 68.4 |  |  | schematic |"
+    assert lines[4] == "| spread (stretch) | reported | e rms | 68.4 |  |  | extracted |"
+    assert lines[5] == "| fit | at most 10 | % | 2.6 |  |  | model |"
 
 
 def test_table_refuses_a_row_without_a_value(tmp_path):

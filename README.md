@@ -5,14 +5,15 @@ single 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). A silicon sensor of 100 fF brin
 input. A charge amplifier with Krummenacher feedback integrates them, a CR-RC shaper filters the
 step, a discriminator with a 6-bit trim DAC compares the pulse with a global threshold, and a 12-bit
 counter counts the photons. Once the shaper has peaked, an active feedback discharge pulls the
-amplifier back to its baseline, so the Krummenacher current stays at 2 nA for low noise while hits
-arrive every 250 ns. A 4.8 fF injector lets a tester take S-curves of every pixel.
+amplifier back to its baseline and holds the shaper's feedback reset meanwhile, so the Krummenacher
+current stays at 2 nA for low noise while hits arrive every 250 ns. A 4.8 fF injector, fired by an
+on-pixel sequencer, lets a tester take S-curves of every pixel.
 
 ```
  sensor 100 fF -+-> in -> CSA -> amp = fb -> Cf | Krummenacher | discharge pair <= dis <- dis_ctl <- latch + starved delay <- hit
                 |          '-> follower -> out -> CR-RC shaper -> sh -> disc + ----> hit
-                |                                                  vth -> disc - ,-> fire latch -> fired -> counter -> count[11:0]
-                '- injector 4.8 fF <- inj              trim DAC (6 bit) -> disc load
+                |                          reset <- dis_ctl -'    vth -> disc - ,-> fire latch -> fired -> counter -> count[11:0]
+                '- injector 4.8 fF <- inj <- sequencer <- clk   trim DAC (6 bit) -> disc load
  core: CSA, follower, feedback, discharge control, injector      = break points joined in the channel
 ```
 
@@ -27,58 +28,47 @@ The counter is clocked by the fire latch output `fired`, which gives exactly one
 
 ## Results
 
-The figures come from `signoff run signoff/thalpix.toml` (benches in `benches/`) on the extracted
-core, with the shaper, discriminator and trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 70 C, fast passives). ENC is an estimate from
-.noise at the shaper output over the charge gain.
+The datasheet, `doc/datasheet.md`, gives every row with its figure at each corner, the pins, the
+operating conditions and the main curves. The figures below come from the same run, `make check` by
+`.ci/run` on a clean clone of commit 614469a, on the extracted core with the shaper, discriminator
+and trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
+(1.32 V, 70 C, fast passives). ENC is an estimate from .noise at the shaper output over the charge
+gain. The run ended `SIGNOFF PASS` for both configurations and took 857 s on 8 cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| ENC with 100 fF (e rms) | 150 max, 90 stretch at tt | 72.9 | 65.4 | 88.4 | noise |
-| Charge gain at the shaper peak (uV/e) | 40 min | 59.3 | 57.7 | 57.5 | pulse |
+| ENC with 100 fF (e rms) | 150 max, 90 stretch at tt | 72.8 | 65.3 | 88.3 | noise |
+| Charge gain at the shaper peak (uV/e) | 40 min | 59.3 | 57.7 | 57.4 | pulse |
 | 20 pulses of 2400 e at 250 ns, counted | 20 | 20 | 20 | 20 | train |
-| Largest peak deviation in that train (%) | 5 max | 1.33 | 1.33 | 3.04 | train |
-| 20 pulses at 125 ns, counted (stretch) | 20 | 20 | | | train125 |
+| Largest peak deviation in that train (%) | 5 max | 1.28 | 1.74 | 3.04 | train |
+| 20 pulses at 125 ns, counted (stretch) | 20 | 20 | 14 | 20 | train125 |
 | Test mode, injections less counts | 0 | 0 | 0 | 0 | testmode |
 | CSA loop phase margin (deg) | 55 min | 92.8 | 93.3 | 93.6 | loop |
 | CSA loop margin, discharge on (deg) | 55 min | 64.3 | 71.3 | 58.8 | loop |
-| Shaper loop margin (deg) | 55 min | 99.7 | 85.6 | 76.4 | loop |
-| Start-up from the supply ramp (us) | 100 max | 8.6 | 10.4 | 7.7 | power |
+| Shaper loop margin (deg) | 55 min | 99.7 | 86.5 | 75.9 | loop |
+| Start-up from the supply ramp (us) | 100 max | 8.6 | 10.4 | 7.8 | power |
 | Idle power (uW) | 40 max at tt | 29.0 |  |  | power |
-| 5 ke peak against the 2400 e peak scaled (%) | 5 either way | -0.6 | -2.1 | -1.8 | pulse |
-| Threshold dispersion after trim (e rms, 30 samples) | 40 max | 4.8 | | | trim |
-| Threshold dispersion before trim (e rms, reported) | | 68.4 | | | trim |
-| 5 hits after a short flood, 10 mismatch samples, counted | 5 | | | 5 | mismatch |
+| Model's shaper peak against the transistors' (%) | 5 max | 0.18 | 0.72 | 1.56 | model |
+| S-curve fit on the model, ENC error (%) | 10 max | 2.59 | 3.64 | 0.67 | scan |
+| S-curve fit on the model, threshold error (%) | 2 max | 0.03 | 0.08 | 0.11 | scan |
+| Threshold dispersion after trim (e rms, 30 samples) | 40 max | 3.1 | | | trim |
+| Threshold dispersion before trim (e rms, reported) | | 56.3 | | | trim |
+| Logic bench failures, output bits unknown after reset | 0 | 0, 0 | | | logic, reset |
+| Routed violations, worst setup and hold slack (ns) | 0, 0 min, 0 min | 0, 75.9, 0.095 | | | flow |
 
-The trim rows come from the 30 fixed-seed mismatch samples of the same run, at tt. The 5 ke row and
-the mismatch count are the project's own rows, and so are three more. 5 ke linearity also holds with
-fast transistors and fast passives at 1.08 V (-2.7 % at 0 C, -3.9 % at 70 C), a fire input that
-chatters gives one `fired` edge (chatter bench), and an injected peak lies within 1 % of the first
-injection's (testmode bench with the injections from the sequencer, `signoff sim` at each corner:
-0.22 / 0.39 / 0.06 %).
+The project's own rows hold too: 5 ke linearity (-0.6 / -2.1 / -1.9 %, and -2.7 to -3.9 % at ff_hot
+with 1.08 V), one `fired` edge for a chattering fire input, an injected peak within 1 % of the
+first injection's, 5 hits counted in all 10 mismatch samples at ff_hot, and the trim LSB between
+0.3 and 0.9 mV. The trimmed threshold spreads by 5.8 e rms at 0 C and 6.3 e rms at 70 C with the
+codes picked at 27 C (stretch rows). The core's own row in `signoff/core.toml` holds at 0.25 / 0.24 /
+0.25 mV.
 
-In the 10 mismatch samples at ff_hot every sample counts its 5 hits, but amp's rest after the first
-discharge lies between -54 and +24 mV from the Krummenacher's, against -28 mV on nominal devices,
-because the two pairs' offsets differ. In the train at the three corners, amp's level before a hit
-changes by at most 0.26 mV from one hit to the next, so no charge piles up on Cf.
+In that run no simulation exceeded its budget: the train took up to 164 CPU-seconds, the 125 ns
+train 135, a mismatch sample 54, a trim sample 49 (including its runs at 0 C and 70 C), the model
+bench 48 and the scan bench 108. The logic flow takes about 5.5 CPU-minutes on its own.
 
-The core's own row, in `signoff/core.toml`, drives fire from the bench and needs amp's level before a
-hit to change by 0.5 mV at most from one hit to the next: 0.25 / 0.21 / 0.26 mV.
-
-The noise bench prints the five largest contributors. At tt the CSA's input device gives 46.4 e and
-its load 38.8 e of 72.9 e. The drawn input node carries 28 fF of wiring, so the project's aim of
-about 60 e is not met on the extracted core.
-
-In that run the train, the 125 ns train and a mismatch sample took up to 189, 188 and 86
-CPU-seconds, with eight simulations sharing the machine, which is over the budgets of 3 minutes a run
-and 1 minute a sample. With four or five simulations at a time (`signoff sim`) the train took 138 to
-167 and a mismatch sample 42 to 57 CPU-seconds. A trim sample takes 31 to 46 CPU-seconds, and
-`.ci/run` took 12 minutes on 8 cores.
-
-The datasheet is not written yet. The S-curve fit, the model and the scan bench on the model are
-built.
-`signoff/pending` lists every open item with its reason, among them the two crossings where the
-channel still misses a row.
+`signoff/pending` lists what is still open: one crossing, where fast transistors at 1.32 V and 70 C
+with slow passives give a peak deviation of 6.25 % in the 250 ns train (`doc/crossings.md`).
 
 ## S-curves
 
@@ -121,13 +111,14 @@ follower's output resistance. The bench then drives the model and the transistor
 
 | Corner | Model peak (mV) | Transistors (mV) | Error (%) | Cf (fF) | Ikrum (nA) | Cf2 (fF) | C1/Cf2 | CPU-seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt | 142.63 | 142.44 | +0.14 | 8.66 | 1.95 | 11.35 | 14.1 | 52 |
-| ss_cold | 139.31 | 138.33 | +0.71 | 9.34 | 1.93 | 12.98 | 13.5 | 58 |
-| ff_hot | 135.86 | 138.05 | -1.59 | 7.98 | 2.68 | 9.77 | 14.8 | 50 |
+| tt | 142.58 | 142.33 | +0.18 | 8.66 | 1.95 | 11.35 | 14.1 | 42 |
+| ss_cold | 139.27 | 138.27 | +0.72 | 9.34 | 1.93 | 12.99 | 13.5 | 42 |
+| ff_hot | 135.71 | 137.86 | -1.56 | 7.98 | 2.68 | 9.77 | 14.8 | 48 |
 
-These figures come from `signoff sim signoff/thalpix.toml model --corner CORNER`, the model against
-the extracted core with the schematic shaper and discriminator, run with at most two simulations
-sharing the machine. The CPU time counts ngspice and the fits. Every other parameter is printed by
+These figures come from the model bench in `make check` by `.ci/run` on commit 614469a, the model
+against the extracted core with the schematic shaper and discriminator. The CPU time counts ngspice
+and the fits. The model's shaper also has the feedback reset that the discharge closes, with an
+on-resistance that is not fitted, because it acts only after the peak. Every other parameter is printed by
 the bench. The fitted Cf2 is the value that the shaper shows at the pulse's frequencies. It lies
 below the drawn 16.6 fF, because Rf2's distributed capacitance to the substrate takes part of the
 feedback current, so the shaper's gain C1/Cf2 is 14 rather than the 10 of the drawing. At ff_hot
@@ -226,16 +217,15 @@ statistical ones (one sigma).
 
 | Corner | ENC .noise (e) | ENC fit (e) | Error (%) | Threshold set (mV) | Threshold fit (mV) | Error (%) | CPU-seconds |
 |---|---|---|---|---|---|---|---|
-| tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 106 |
-| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 112 |
-| ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 100 |
+| tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 94 |
+| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 105 |
+| ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 108 |
 
 The rows `fit_enc` (10 % at most) and `fit_thr` (2 % at most) hold at the three corners. These
-figures come from `signoff sim signoff/thalpix.toml scan --corner CORNER`, that is the model with
+figures come from the scan bench in `make check` by `.ci/run` on commit 614469a, that is the model with
 its parameters from the extracted core and the schematic shaper and discriminator, against the ENC
 from .noise of the extracted core with the schematic shaper, discriminator and trim DAC. The CPU
-time counts the block runs, the chain's two runs, the model's runs and the Python, with at most two
-simulations sharing the machine.
+time counts the block runs, the chain's two runs, the model's runs and the Python.
 
 The fitted ENC reads low, by 0.7 to 3.6 % in these runs and by 4.9 +- 0.9 % at tt in the long
 record below (41 thresholds, 1000 trials at each). The model's discriminator must see sh above the
@@ -266,20 +256,26 @@ every configuration in `signoff/`:
 
 Before the corners count as closed, every block's shortest bench runs once at the five crossings of
 the specification's ranges that the locked corners leave out. CI does not start them. They end by
-rewriting `doc/crossings.md`, whose last run on the extracted core took 38 CPU-minutes:
+rewriting `doc/crossings.md`, whose last run on the extracted core took about 33 CPU-minutes:
 
     make crossings
 
-`make layout-plot` redraws `doc/plots/core_layout.png` from the GDS, `make flow` takes the logic
-through the stock OpenROAD flow into `build/flow`, and `make scurve` takes the model's long
-threshold scan at tt (about 9 CPU-minutes).
+Two more records are too long for CI. `make pairs` runs pairs of 2400 e hits at spacings from 40 to
+250 ns on the extracted core at the three corners (about 2.5 CPU-minutes each) and writes
+`doc/pairs.md` and `doc/plots/pairs.png`. `make scurve` takes the model's long threshold scan at tt
+(about 9 CPU-minutes) and writes `doc/scurve.md` and `doc/plots/scurve_tt.png`. After `make check`
+and `make pairs`, `make datasheet-plots` redraws the datasheet's curves from their run folders and
+writes the table of rows into `build/datasheet_rows.md`.
+
+`make layout-plot` redraws `doc/plots/core_layout.png` from the GDS, and `make flow` takes the logic
+through the stock OpenROAD flow into `build/flow`.
 
 `.ci/run` installs the Python packages of `requirements.txt` (gdstk among them) and runs
 `make check`. Both commands need ngspice 45, OpenVAF, Icarus Verilog 13, KLayout, OpenROAD and
 Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, and the
 `signoff` command, which is the project's sign-off. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends with
-`SIGNOFF OPEN`, which CI accepts.
+verdict, and only `SIGNOFF PASS` is signed off. While rows that fail stand in `signoff/pending` it
+ends with `SIGNOFF OPEN`, which CI accepts.
 
 ![Train bench at tt](doc/plots/train_tt.png)
 
@@ -300,4 +296,5 @@ verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pen
 | `flow/` | configuration, constraints and script for the stock OpenROAD flow |
 | `signoff/` | sign-off configurations of the channel and the core, locked limits, open items |
 | `crossings/` | crossing corners and the script that writes their table |
-| `doc/` | design review, design failures, crossing table, plots |
+| `records/` | configuration of the records too long for CI, and the datasheet's plot and table script |
+| `doc/` | datasheet, design review, design failures, crossing, pair and S-curve tables, plots |

@@ -81,7 +81,61 @@ periphery fed by bench currents, so the pixel's own supply current is its power.
 
 ## Specification rows
 
-ROW_TABLE
+The table gives every row of the sign-off configuration `signoff/thalpix.toml`, from the run of
+`make check` by `.ci/run` on a clean clone of commit 614469a (857 s on 8 cores, `SIGNOFF PASS`).
+Where a row holds at one corner alone, the other cells are empty. The last column says what was
+simulated: "extracted" is the extracted core with the schematic shaper, discriminator and trim DAC,
+"model" is the Verilog-A model with its parameters from block runs of that netlist, "RTL" is
+Icarus on `rtl/thalpix_logic.sv`, and "routed logic" is the block after the stock OpenROAD flow.
+The trim rows are the spread of 30 fixed-seed mismatch samples at tt, the mismatch count holds in
+10 samples at ff_hot, and the low-supply linearity holds at ff_hot with 1.08 V at 0 C and 70 C.
+Stretch rows gate nothing.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| enc | at most 150 | e rms | 72.77 | 65.28 | 88.28 | extracted |
+| gain | at least 40 | uV/e | 59.3 | 57.65 | 57.39 | extracted |
+| function_tt | 20 | counts | 20 |  |  | extracted |
+| count | 20 | counts | 20 | 20 | 20 | extracted |
+| pileup | at most 5 | % | 1.282 | 1.737 | 3.042 | extracted |
+| testmode | 0 | counts | 0 | 0 | 0 | extracted |
+| thr_spread_after | at most 40 | e rms | 3.123 |  |  | extracted |
+| thr_spread_before (stretch) | reported | e rms | 56.31 |  |  | extracted |
+| pm | at least 55 | deg | 92.79 | 93.26 | 93.58 | extracted |
+| discharge_pm | at least 55 | deg | 64.32 | 71.26 | 58.8 | extracted |
+| shaper_pm | at least 55 | deg | 99.73 | 86.49 | 75.91 | extracted |
+| startup | at most 100 | us | 8.621 | 10.44 | 7.757 | extracted |
+| power | at most 40 | uW | 29.02 |  |  | extracted |
+| model_peak | at most 5 | % | 0.1768 | 0.7244 | 1.559 | model against extracted |
+| fit_enc | at most 10 | % | 2.59 | 3.645 | 0.6739 | model |
+| fit_thr | at most 2 | % | 0.0268 | 0.0795 | 0.1069 | model |
+| logic_failures | at most 0 | failures | 0 |  |  | RTL |
+| reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |
+| route_violations | at most 0 | violations | 0 |  |  | routed logic |
+| setup_slack | at least 0 | ns | 75.91 |  |  | routed logic |
+| hold_slack | at least 0 | ns | 0.0949 |  |  | routed logic |
+| enc_typ (stretch) | at most 90 | e rms | 72.77 |  |  | extracted |
+| count_125ns (stretch) | 20 | counts | 20 |  |  | extracted |
+| one_edge_per_hit | 1 | edges | 1 | 1 | 1 | extracted |
+| testmode_peak_dev_pct | at most 1 | % | 0.2237 | 0.3899 | 0.06419 | extracted |
+| trim_lsb_mv | 0.3 to 0.9 | mV | 0.572 to 0.6948 |  |  | extracted |
+| linearity_5ke | -5 to 5 | % | -0.5841 | -2.149 | -1.851 | extracted |
+| linearity_5ke_low_supply | -5 to 5 | % |  |  | -3.894 to -2.671 | extracted |
+| count_mismatch | 5 | counts |  |  | 5 to 5 | extracted |
+| count_125ns_corners (stretch) | 20 | counts |  | 14 | 20 | extracted |
+| thr_spread_after_0c (stretch) | at most 40 | e rms | 5.812 |  |  | extracted |
+| thr_spread_after_70c (stretch) | at most 40 | e rms | 6.328 |  |  | extracted |
+
+The drawn core has its own configuration, `signoff/core.toml`, with DRC 0 and an LVS match in the
+same run. Its row needs amp's level before a hit to change by 0.5 mV at most from one discharged hit
+to the next: 0.246 / 0.239 / 0.254 mV at tt / ss_cold / ff_hot. The core's area is 6599 um2.
+
+Three figures miss a stretch row or an aim. The 125 ns train counts 14 of 20 at ss_cold, where the
+second of two hits 125 ns apart peaks 28.5 % low on the first one's tail (see the pairs below), so
+in a train some hits stay under the threshold. ENC at tt is
+72.8 e against the project's aim of about 60 e, because the drawn input node carries 28 fF of
+wiring. The crossing of fast transistors at 1.32 V and 70 C with slow passives misses the pileup
+row (6.25 % against 5 %), which `doc/crossings.md` records.
 
 ## Curves
 
@@ -97,13 +151,19 @@ discharge pulse.
 
 ![Noise contributors at tt](plots/noise_contributors.png)
 
-NOISE_TEXT
+The five largest contributors to the ENC at tt, from the noise bench's post script in the same
+run, summed in quadrature with the rest (72.8 e in all). The CSA's input device gives 46.3 e and its load
+38.7 e. The shaper's input resistor R1 and the Krummenacher's reference device
+follow at about 15 e each.
 
 ### Threshold dispersion
 
 ![Threshold before and after trim](plots/threshold_dispersion.png)
 
-TRIM_TEXT
+The thresholds of the 30 fixed-seed mismatch samples of the trim bench at tt, in the same run. At
+mid code they spread by 56.3 e rms. Each sample's code is picked from its own threshold scan, and
+after trim the spread is 3.1 e rms, with an LSB between 0.572 and 0.695 mV. With the same codes and
+the same mismatch, the spread is 5.8 e rms at 0 C and 6.3 e rms at 70 C, taken at the 27 C gain.
 
 ### S-curve
 
