@@ -26,7 +26,7 @@ devices are silent in a transient.
 ```
 
 A hit of 2400 e lowers amp by about 45 mV. The follower hands the step to the shaper, which inverts
-it and peaks about 140 mV above its rest level 30 to 45 ns later. When the shaper crosses the
+it and peaks about 140 mV above its rest level 28 to 40 ns later. When the shaper crosses the
 threshold the discriminator raises hit, the fire latch sets, `fired` clocks the counter, and a
 current-starved delay starts the discharge pulse 26 to 44 ns after the fire. For the 55 to 63 ns of
 that pulse a PMOS pair pulls amp back to its rest level with a time constant of about 5 ns, and a
@@ -132,10 +132,10 @@ to the next: 0.246 / 0.239 / 0.254 mV at tt / ss_cold / ff_hot. The core's area 
 
 Three figures miss a stretch row or an aim. The 125 ns train counts 14 of 20 at ss_cold, where the
 second of two hits 125 ns apart peaks 28.5 % low on the first one's tail (see the pairs below), so
-in a train some hits stay under the threshold. ENC at tt is
-72.8 e against the project's aim of about 60 e, because the drawn input node carries 28 fF of
-wiring. The crossing of fast transistors at 1.32 V and 70 C with slow passives misses the pileup
-row (6.25 % against 5 %), which `doc/crossings.md` records.
+in a train some hits stay under the threshold. ENC at tt is 72.8 e against the project's aim of
+about 60 e, because the drawn input node carries 28 fF of wiring. The crossing of fast transistors
+at 1.32 V and 70 C with slow passives misses the pileup row (6.25 % against 5 %), which
+`doc/crossings.md` records.
 
 ## Curves
 
@@ -152,9 +152,9 @@ discharge pulse.
 ![Noise contributors at tt](plots/noise_contributors.png)
 
 The five largest contributors to the ENC at tt, from the noise bench's post script in the same
-run, summed in quadrature with the rest (72.8 e in all). The CSA's input device gives 46.3 e and its load
-38.7 e. The shaper's input resistor R1 and the Krummenacher's reference device
-follow at about 15 e each.
+run, summed in quadrature with the rest (72.8 e in all). The CSA's input device gives 46.3 e and its
+load 38.7 e. The shaper's input resistor R1 and the Krummenacher's reference device follow at about
+15 e each.
 
 ### Threshold dispersion
 
@@ -194,8 +194,9 @@ second hit was not counted.
 | Deepest swing below rest after an isolated hit (% of the pulse) | -9.5 | -19.8 | -12.1 |
 
 A second hit 40 to 60 ns after the first rides on the first pulse, and the pair counts once. One
-that comes while the discharge runs, up to 100 ns after the first at tt and up to 110 ns at
-ss_cold, is lost, because the discharge pair removes its charge and the shaper is held reset. The table by spacing is in `doc/pairs.md`.
+that comes while the discharge runs is lost, because the discharge pair removes its charge and the
+shaper is held reset. That is the 80 ns pair at every corner and the 100 ns pair at tt and ss_cold.
+The table by spacing is in `doc/pairs.md`.
 
 ### Core layout
 
