@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -306,13 +305,9 @@ def check_log(log, returncode, names):
 
 def simulate(name, text, names):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    path, log, returncode = spicelog.run_deck(folder, name, text)
     try:
-        found = check_log(log, done.returncode, names)
+        found = check_log(log, returncode, names)
         seconds = cpu_seconds(folder / f"{name}.log")
     except StepTooSmall as error:
         raise StepTooSmall(f"{path.name}: {error}", error.log) from error

@@ -3,6 +3,8 @@
 
 import math
 import re
+import subprocess
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -23,3 +25,17 @@ def figures(log, names):
             raise SpiceLogError(f"{name} = '{lines[0].strip()}' is no number")
         found[name] = float(match.group(1))
     return found
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp into the folder, run ngspice on it there and keep its output in NAME.log.
+
+    Returns the deck's path, the log and ngspice's exit code.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return path, log, done.returncode

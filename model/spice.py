@@ -1,7 +1,6 @@
 """ngspice runs of the model's decks, their logs and their wrdata tables."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -74,13 +73,9 @@ def read_table(path, columns):
 def run(folder, name, text):
     """Run one deck in the folder; return its log text and its CPU seconds."""
     folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    path, log, returncode = spicelog.run_deck(folder, name, text)
     try:
-        check_log(log, done.returncode)
+        check_log(log, returncode)
         seconds = cpu_seconds(folder / f"{name}.log")
     except (SpiceError, RuntimeLogError) as error:
         raise SpiceError(f"{path.name}: {error}") from error
