@@ -30,10 +30,10 @@ The counter is clocked by the fire latch output `fired`, which gives exactly one
 
 The datasheet, `doc/datasheet.md`, gives every row with its figure at each corner, the pins, the
 operating conditions and the main curves. The figures below come from the same run, `make check` by
-`.ci/run` on a clean clone of commit 614469a, on the extracted core with the shaper, discriminator
+`.ci/run` on a clean clone of commit f97b699, on the extracted core with the shaper, discriminator
 and trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
 (1.32 V, 70 C, fast passives). ENC is an estimate from .noise at the shaper output over the charge
-gain. The run ended `SIGNOFF PASS` for both configurations and took 857 s on 8 cores.
+gain. The run ended `SIGNOFF PASS` for both configurations and took 982 s on 8 cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -63,9 +63,12 @@ first injection's, 5 hits counted in all 10 mismatch samples at ff_hot, and the 
 codes picked at 27 C (stretch rows). The core's own row in `signoff/core.toml` holds at 0.25 / 0.24 /
 0.25 mV.
 
-In that run no simulation exceeded its budget: the train took up to 164 CPU-seconds, the 125 ns
-train 135, a mismatch sample 54, a trim sample 49 (including its runs at 0 C and 70 C), the model
-bench 48 and the scan bench 108. The logic flow takes about 5.5 CPU-minutes on its own.
+CPU times depend on how busy the machine is. In that run the train took up to 183 CPU-seconds, the
+125 ns train 157, a mismatch sample 68, a trim sample 58 (including its runs at 0 C and 70 C), the
+model bench 52 and the scan bench 111, so the train and one mismatch sample were over the budgets of
+3 minutes a run and 1 minute a sample. In the run before it, on commit 614469a with the same figures,
+the largest were 164, 135, 54, 49, 48 and 108 CPU-seconds, all within budget. The logic flow takes
+about 5.5 CPU-minutes on its own.
 
 `signoff/pending` lists what is still open: one crossing, where fast transistors at 1.32 V and 70 C
 with slow passives give a peak deviation of 6.25 % in the 250 ns train (`doc/crossings.md`).
@@ -111,11 +114,11 @@ follower's output resistance. The bench then drives the model and the transistor
 
 | Corner | Model peak (mV) | Transistors (mV) | Error (%) | Cf (fF) | Ikrum (nA) | Cf2 (fF) | C1/Cf2 | CPU-seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt | 142.58 | 142.33 | +0.18 | 8.66 | 1.95 | 11.35 | 14.1 | 42 |
-| ss_cold | 139.27 | 138.27 | +0.72 | 9.34 | 1.93 | 12.99 | 13.5 | 42 |
-| ff_hot | 135.71 | 137.86 | -1.56 | 7.98 | 2.68 | 9.77 | 14.8 | 48 |
+| tt | 142.58 | 142.33 | +0.18 | 8.66 | 1.95 | 11.35 | 14.1 | 44 |
+| ss_cold | 139.27 | 138.27 | +0.72 | 9.34 | 1.93 | 12.99 | 13.5 | 52 |
+| ff_hot | 135.71 | 137.86 | -1.56 | 7.98 | 2.68 | 9.77 | 14.8 | 47 |
 
-These figures come from the model bench in `make check` by `.ci/run` on commit 614469a, the model
+These figures come from the model bench in `make check` by `.ci/run` on commit f97b699, the model
 against the extracted core with the schematic shaper and discriminator. The CPU time counts ngspice
 and the fits. The model's shaper also has the feedback reset that the discharge closes, with an
 on-resistance that is not fitted, because it acts only after the peak. Every other parameter is printed by
@@ -217,12 +220,12 @@ statistical ones (one sigma).
 
 | Corner | ENC .noise (e) | ENC fit (e) | Error (%) | Threshold set (mV) | Threshold fit (mV) | Error (%) | CPU-seconds |
 |---|---|---|---|---|---|---|---|
-| tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 94 |
-| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 105 |
-| ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 108 |
+| tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 111 |
+| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 104 |
+| ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 110 |
 
 The rows `fit_enc` (10 % at most) and `fit_thr` (2 % at most) hold at the three corners. These
-figures come from the scan bench in `make check` by `.ci/run` on commit 614469a, that is the model with
+figures come from the scan bench in `make check` by `.ci/run` on commit f97b699, that is the model with
 its parameters from the extracted core and the schematic shaper and discriminator, against the ENC
 from .noise of the extracted core with the schematic shaper, discriminator and trim DAC. The CPU
 time counts the block runs, the chain's two runs, the model's runs and the Python.

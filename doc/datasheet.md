@@ -82,7 +82,7 @@ periphery fed by bench currents, so the pixel's own supply current is its power.
 ## Specification rows
 
 The table gives every row of the sign-off configuration `signoff/thalpix.toml`, from the run of
-`make check` by `.ci/run` on a clean clone of commit 614469a (857 s on 8 cores, `SIGNOFF PASS`).
+`make check` by `.ci/run` on a clean clone of commit f97b699 (982 s on 8 cores, `SIGNOFF PASS`).
 Where a row holds at one corner alone, the other cells are empty. The last column says what was
 simulated: "extracted" is the extracted core with the schematic shaper, discriminator and trim DAC,
 "model" is the Verilog-A model with its parameters from block runs of that netlist, "RTL" is
