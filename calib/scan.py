@@ -143,60 +143,20 @@ end"""
 
 # transistor chain .noise
 
-def chain_deck(title, header, netlist, nodesets, control):
-    channel = (ROOT / "benches" / "channel_top.spice").read_text()
-    return f"""thalpix scan: {title}
-.include {header}
-.include {netlist}
-.include {ROOT}/benches/fixture.spice
-{channel}
-* The pulse sets the charge gain, 2400 e with the threshold 72 mV above rest as in the noise bench.
-.param q_hit=384a t_hit=0.3u adaptive=0
-Ihit 0 in pulse(0 {{q_hit/5n}} {{t_hit}} 1n 1n 4n 1 1) ac 1
-Vrst rst 0 0
-Vinj inj 0 0
-
-{nodesets}
-
-.control
-{control}
-rusage totalcputime
-.endc
-.end
-"""
-
-
-NOISE_CONTROL = """save v(sh)
-tran 0.2n 0.6u 0 1n
-meas tran rest find v(sh) at=0.29u
-meas tran peak max v(sh) from=0.3u to=0.5u
-let gain_v_per_e = (peak - rest) / 2400
-save all
-noise v(sh) Ihit dec 20 1k 1g 1
-setplot noise2
-let noise_mv = 1000 * onoise_total
-let enc_e = onoise_total / tran1.gain_v_per_e
-let gain_uv_per_e = 1e6 * tran1.gain_v_per_e
-print gain_uv_per_e noise_mv enc_e"""
-
-
 def chain_noise(folder, header, netlist):
-    """ENC (e), gain (uV/e) and CPU seconds of the transistor chain at the corner.
+    """ENC (e), gain (uV/e) and CPU seconds of the transistor chain at the corner, from the noise bench's deck.
 
-    The .noise operating point failed at tt, after gmin stepping, source stepping and the
-    transient operating point, and the transient one failed at ss_cold with the noise bench's
-    nodesets. So a first run finds the operating point as the transient benches do, with the fire
-    latch cleared by .ic, and the noise run starts Newton at every node of it.
+    The deck is benches/noise.spice itself, with the netlist under sign-off ahead of its fixture and
+    its latch probe renamed as signoff renames it in the extracted core.
     """
-    probe = latch_probe(Path(netlist).read_text())
-    start = f".ic v({probe})=0"
-    _, op_seconds = spice.run(folder, "chain_op", chain_deck(
-        "transistor chain operating point", header, netlist, start,
-        "set wr_vecnames\nsave all\ntran 0.2n 2n\nwrdata chain_op.txt all"))
-    nodesets = scan.nodeset_lines(scan.operating_point(Path(folder) / "chain_op.txt"))
-    log, noise_seconds = spice.run(folder, "chain_noise", chain_deck(
-        "transistor chain .noise", header, netlist, nodesets, NOISE_CONTROL))
-    return scan.noise_figures(log), op_seconds + noise_seconds
+    deck = (ROOT / "benches" / "noise.spice").read_text()
+    for old, new in ((".include fixture.spice", f".include {header}\n.include {netlist}\n.include {ROOT}/benches/fixture.spice"),
+                     ("xcore.xcontrol.q", latch_probe(Path(netlist).read_text()))):
+        if old not in deck:
+            raise scan.ScanError(f"benches/noise.spice holds no '{old}'")
+        deck = deck.replace(old, new)
+    log, seconds = spice.run(folder, "chain_noise", deck)
+    return scan.noise_figures(log), seconds
 
 
 # model runs

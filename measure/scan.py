@@ -1,7 +1,6 @@
 """Figures of the model's threshold scan: the chain's .noise result, the noise source's size and each channel's fires."""
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -34,34 +33,6 @@ def noise_figures(log):
     if abs(enc / found["enc_e"] - 1) > 1e-3:
         raise ScanError(f"enc_e = {found['enc_e']:g}, but noise over gain gives {enc:g} e")
     return found
-
-
-def operating_point(path):
-    """Node voltages at the first point of a `wrdata FILE all` table written with wr_vecnames set.
-
-    Branch currents and device-internal vectors carry a '#' in their names and are left out.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise ScanError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ScanError(f"{path}: no header and data row")
-    names, row = lines[0], lines[1]
-    if len(names) % 2 or any(name != "time" for name in names[::2]):
-        raise ScanError(f"{path}: the header is not pairs of time and a vector name")
-    if len(row) != len(names):
-        raise ScanError(f"{path}: {len(row)} values under {len(names)} names")
-    try:
-        values = [float(value) for value in row]
-    except ValueError:
-        raise ScanError(f"{path}: the first row is not numeric") from None
-    if not all(map(math.isfinite, values)):
-        raise ScanError(f"{path}: a value is not finite")
-    voltages = {name: value for name, value in zip(names[1::2], values[1::2]) if "#" not in name and name != "time"}
-    if not voltages:
-        raise ScanError(f"{path}: no node voltages")
-    return voltages
 
 
 # noise source
@@ -178,16 +149,3 @@ def trial_paths(folder, stem, trials):
     if missing:
         raise ScanError(f"{len(missing)} of {trials} trial tables are missing, the first {missing[0]}")
     return paths
-
-
-NAME = re.compile(r"^[A-Za-z_][\w.]*$")
-
-
-def nodeset_lines(voltages, per_line=6):
-    """.nodeset lines that start Newton at the given node voltages."""
-    names = sorted(voltages)
-    bad = [name for name in names if not NAME.match(name)]
-    if bad:
-        raise ScanError(f"{bad[0]!r} is no node name")
-    return "\n".join(".nodeset " + " ".join(f"v({name})={voltages[name]:.10g}" for name in names[start:start + per_line])
-                     for start in range(0, len(names), per_line))

@@ -37,45 +37,6 @@ def test_bad_noise_logs_are_refused(log, message):
 
 # operating point dump
 
-OP_TABLE = (" time amp time vdd#branch time xcore.xcontrol_q time sh\n"
-            " 0.0 0.6017 0.0 -2.1e-05 0.0 7.4e-08 0.0 0.49995\n"
-            " 2e-13 0.6018 2e-13 -2.1e-05 2e-13 7.5e-08 2e-13 0.49996\n")
-
-
-def test_operating_point_takes_the_first_row_of_nodes(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text(OP_TABLE)
-    assert scan.operating_point(path) == {"amp": 0.6017, "xcore.xcontrol_q": 7.4e-08, "sh": 0.49995}
-
-
-@pytest.mark.parametrize("text, message", [
-    ("", "no header"),
-    (" time amp time sh\n", "no header"),
-    (" time amp sh\n 0 0.6 0.5\n", "pairs of time"),
-    (" time amp time sh\n 0 0.6 0\n", "3 values under 4 names"),
-    (" time amp time sh\n 0 0.6 0 x\n", "not numeric"),
-    (" time amp time sh\n 0 0.6 0 inf\n", "not finite"),
-    (" time v#branch\n 0 1e-6\n", "no node voltages"),
-])
-def test_bad_operating_points_are_refused(tmp_path, text, message):
-    path = tmp_path / "op.txt"
-    path.write_text(text)
-    with pytest.raises(scan.ScanError, match=message):
-        scan.operating_point(path)
-
-
-def test_missing_operating_point_is_refused(tmp_path):
-    with pytest.raises(scan.ScanError, match="no such file"):
-        scan.operating_point(tmp_path / "absent.txt")
-
-
-def test_nodesets_cover_every_node():
-    text = scan.nodeset_lines({"amp": 0.6, "sh": 0.5, "xcore.xcontrol_q": 0.0}, per_line=2)
-    assert text.splitlines() == [".nodeset v(amp)=0.6 v(sh)=0.5", ".nodeset v(xcore.xcontrol_q)=0"]
-    with pytest.raises(scan.ScanError, match="no node name"):
-        scan.nodeset_lines({"a b": 1.0})
-
-
 # noise source
 
 def test_held_level_carries_its_whole_variance():

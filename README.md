@@ -201,7 +201,7 @@ that detailed routing stays short (132 s against 334 s in a 100 um core).
 ## Scan bench
 
 The `scan` bench (`calib/scan.py`) runs the S-curve fit on the model as a tester would run it on a
-pixel. At its corner it makes the model's block runs and the transistor chain's .noise run itself,
+pixel. At its corner it makes the model's block runs and runs the noise bench's deck itself,
 and then gives the model a seeded noise source (trrandom, a gaussian level drawn every 2 ns) in
 series with the sensor, where the input device's series noise acts. The source is sized from the
 model's AC transfer from the source to sh and the source's own spectrum, so that sh carries the
@@ -228,7 +228,7 @@ The rows `fit_enc` (10 % at most) and `fit_thr` (2 % at most) hold at the three 
 figures come from the scan bench in `make check` by `.ci/run` on commit f97b699, that is the model with
 its parameters from the extracted core and the schematic shaper and discriminator, against the ENC
 from .noise of the extracted core with the schematic shaper, discriminator and trim DAC. The CPU
-time counts the block runs, the chain's two runs, the model's runs and the Python.
+time counts the block runs, the chain's .noise run, the model's runs and the Python.
 
 The fitted ENC reads low, by 0.7 to 3.6 % in these runs and by 4.9 +- 0.9 % at tt in the long
 record below (41 thresholds, 1000 trials at each). The model's discriminator must see sh above the

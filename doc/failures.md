@@ -239,11 +239,10 @@ and trim DAC.
 latch cleared and amp at vref) gmin stepping, source stepping and the transient operating point all
 failed for the .noise analysis, so `signoff sim signoff/thalpix.toml noise` gave no ENC at any of
 the three corners, each run taking 129 to 136 CPU-seconds. At tt and ff_hot the transient of the
-same run converged, and at ss_cold its operating point failed as well. The scan bench finds the
-chain's operating point as the transient benches do, with the latch cleared by .ic, and its .noise
-run sets a nodeset on every node of that point, so its Newton starts at the solution. It reads
-72.8 e at tt, 65.3 e at ss_cold and 88.3 e at ff_hot. The noise bench itself now ties the shaper's
-reset open, as the note on the shaper's reset above says.
+same run converged, and at ss_cold its operating point failed as well. The scan bench first found
+the chain's operating point in a run of its own and set a nodeset on every node of it for its
+.noise run. Once the noise bench tied the shaper's reset open, as the note on the shaper's reset
+above says, the scan bench ran the noise bench's own deck instead, in one run.
 
 **The noise source's first level stayed on the sensor.** With the seeded source in series with the
 sensor, ngspice took the source's random level at time 0 into the operating point. Once the source
