@@ -33,3 +33,9 @@ def test_a_swapped_node_is_seen():
     assert "trim_p trim_n vb_disc" in text
     swapped = text.replace("trim_p trim_n vb_disc", "trim_n trim_p vb_disc")
     assert grounded(channel_subckt()) != instances(swapped)
+
+
+def test_noise_bench_places_the_channel_with_the_shaper_reset_open():
+    top = instances((ROOT / "benches" / "channel_top.spice").read_text())
+    top["xshaper"] = ["0" if word == "dis_ctl" else word for word in top["xshaper"]]
+    assert instances((ROOT / "benches" / "noise.spice").read_text()) == top
