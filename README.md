@@ -29,11 +29,12 @@ The counter is clocked by the fire latch output `fired`, which gives exactly one
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every row with its figure at each corner, the pins, the
-operating conditions and the main curves. The figures below come from the same run, `make check` by
-`.ci/run` on a clean clone of commit f97b699, on the extracted core with the shaper, discriminator
-and trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
+operating conditions and the main curves. The figures below come from `make check` by `.ci/run` on
+a clean clone of commit f97b699, and the scan bench's two rows from the later run on a826e52, which
+gave every other figure unchanged. Both are on the extracted core with the shaper, discriminator and
+trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
 (1.32 V, 70 C, fast passives). ENC is an estimate from .noise at the shaper output over the charge
-gain. The run ended `SIGNOFF PASS` for both configurations and took 982 s on 8 cores.
+gain. The run on f97b699 ended `SIGNOFF PASS` for both configurations and took 982 s on 8 cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -49,8 +50,8 @@ gain. The run ended `SIGNOFF PASS` for both configurations and took 982 s on 8 c
 | Start-up from the supply ramp (us) | 100 max | 8.6 | 10.4 | 7.8 | power |
 | Idle power (uW) | 40 max at tt | 29.0 |  |  | power |
 | Model's shaper peak against the transistors' (%) | 5 max | 0.18 | 0.72 | 1.56 | model |
-| S-curve fit on the model, ENC error (%) | 10 max | 2.59 | 3.64 | 0.67 | scan |
-| S-curve fit on the model, threshold error (%) | 2 max | 0.03 | 0.08 | 0.11 | scan |
+| S-curve fit on the model, ENC error (%) | 10 max | 2.75 | 3.64 | 0.55 | scan |
+| S-curve fit on the model, threshold error (%) | 2 max | 0.05 | 0.08 | 0.12 | scan |
 | Threshold dispersion after trim (e rms, 30 samples) | 40 max | 3.1 | | | trim |
 | Threshold dispersion before trim (e rms, reported) | | 56.3 | | | trim |
 | Logic bench failures, output bits unknown after reset | 0 | 0, 0 | | | logic, reset |
@@ -220,17 +221,17 @@ statistical ones (one sigma).
 
 | Corner | ENC .noise (e) | ENC fit (e) | Error (%) | Threshold set (mV) | Threshold fit (mV) | Error (%) | CPU-seconds |
 |---|---|---|---|---|---|---|---|
-| tt | 72.76 | 70.88 +- 1.74 | -2.59 | 136.12 | 136.16 +- 0.11 | +0.03 | 111 |
-| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 104 |
-| ff_hot | 88.29 | 87.69 +- 2.21 | -0.67 | 123.40 | 123.54 +- 0.12 | +0.11 | 110 |
+| tt | 72.77 | 70.76 +- 1.74 | -2.75 | 136.11 | 136.17 +- 0.11 | +0.05 | 121 |
+| ss_cold | 65.29 | 62.91 +- 1.77 | -3.64 | 134.90 | 135.01 +- 0.11 | +0.08 | 119 |
+| ff_hot | 88.28 | 87.79 +- 2.21 | -0.55 | 123.38 | 123.52 +- 0.12 | +0.12 | 112 |
 
 The rows `fit_enc` (10 % at most) and `fit_thr` (2 % at most) hold at the three corners. These
-figures come from the scan bench in `make check` by `.ci/run` on commit f97b699, that is the model with
+figures come from the scan bench in `make check` by `.ci/run` on commit a826e52, that is the model with
 its parameters from the extracted core and the schematic shaper and discriminator, against the ENC
 from .noise of the extracted core with the schematic shaper, discriminator and trim DAC. The CPU
 time counts the block runs, the chain's .noise run, the model's runs and the Python.
 
-The fitted ENC reads low, by 0.7 to 3.6 % in these runs and by 4.9 +- 0.9 % at tt in the long
+The fitted ENC reads low, by 0.6 to 3.6 % in these runs and by 4.9 +- 0.9 % at tt in the long
 record below (41 thresholds, 1000 trials at each). The model's discriminator must see sh above the
 threshold for about its delay of 10 ns before it trips, so the noiseless model trips on 2400 e at a
 threshold 4.3 % below the peak (2400 e times the chain's gain) at tt, 2.4 % at ss_cold and 10.5 %

@@ -82,7 +82,7 @@ periphery fed by bench currents, so the pixel's own supply current is its power.
 ## Specification rows
 
 The table gives every row of the sign-off configuration `signoff/thalpix.toml`, from the run of
-`make check` by `.ci/run` on a clean clone of commit f97b699 (982 s on 8 cores, `SIGNOFF PASS`).
+`make check` by `.ci/run` on a clean clone of commit a826e52 (1018 s on 8 cores, `SIGNOFF PASS`).
 Where a row holds at one corner alone, the other cells are empty. The last column says what was
 simulated: "extracted" is the extracted core with the schematic shaper, discriminator and trim DAC,
 "model" is the Verilog-A model with its parameters from block runs of that netlist, "RTL" is
@@ -107,8 +107,8 @@ Stretch rows gate nothing.
 | startup | at most 100 | us | 8.621 | 10.44 | 7.757 | extracted |
 | power | at most 40 | uW | 29.02 |  |  | extracted |
 | model_peak | at most 5 | % | 0.1768 | 0.7244 | 1.559 | model against extracted |
-| fit_enc | at most 10 | % | 2.59 | 3.645 | 0.6739 | model |
-| fit_thr | at most 2 | % | 0.0268 | 0.0795 | 0.1069 | model |
+| fit_enc | at most 10 | % | 2.754 | 3.645 | 0.5519 | model |
+| fit_thr | at most 2 | % | 0.0501 | 0.0795 | 0.1161 | model |
 | logic_failures | at most 0 | failures | 0 |  |  | RTL |
 | reset_unknowns | at most 0 | outputs | 0 |  |  | RTL |
 | route_violations | at most 0 | violations | 0 |  |  | routed logic |
