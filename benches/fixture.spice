@@ -48,13 +48,13 @@ Csensor in 0 100f
 
 * threshold
 * The bench holds the shaper's rest level until t_base and, with adaptive = 1, the peak of an
-* isolated pulse until t_set. From t_set the threshold sits at half that pulse above the rest
-* level, and before it (or with adaptive = 0) at vth_above.
-.param t_base=0.25u t_set=0.6u vth_above=0.072 adaptive=1
+* isolated pulse until t_set. From t_set the threshold sits at vth_fraction of that pulse above
+* the rest level, and before it (or with adaptive = 0) at vth_above.
+.param t_base=0.25u t_set=0.6u vth_above=0.072 adaptive=1 vth_fraction=0.5
 Bbase 0 base I='time <= t_base ? 10m*(v(sh)-v(base)) : 0'
 Cbase base 0 1p
 Bpeak 0 peak I='time <= t_base || (time < t_set && v(sh) > v(peak)) ? 10m*(v(sh)-v(peak)) : 0'
 Cpeak peak 0 1p
-Bvth vth_source 0 V='time < t_set || adaptive == 0 ? v(base) + vth_above : v(base) + 0.5*(v(peak) - v(base))'
+Bvth vth_source 0 V='time < t_set || adaptive == 0 ? v(base) + vth_above : v(base) + vth_fraction*(v(peak) - v(base))'
 Rvth vth_source vth 1k
 Cvth vth 0 10p

@@ -79,6 +79,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True, help="supply in volts, the bit levels scale with it")
     parser.add_argument("--early", type=float, default=EARLY_TIME, help="time in seconds before the counter's reset edge")
     parser.add_argument("--expect", type=int, help="expected count, prints count_error = expect - count")
+    parser.add_argument("--prefix", default="", help="put before every figure's name, for a bench that reads two counts")
     args = parser.parse_args(argv)
 
     try:
@@ -87,9 +88,9 @@ def main(argv=None):
         print(f"counter.py: error: {error}", file=sys.stderr)
         return 1
     if args.expect is not None:
-        print(f"count_error = {args.expect - figures['count']}")
+        print(f"{args.prefix}count_error = {args.expect - figures['count']}")
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{args.prefix}{name} = {value}")
     return 0
 
 

@@ -172,6 +172,12 @@ def test_command_prints_the_count_error(tmp_path, value, error):
     assert done.stdout.splitlines()[0] == f"count_error = {error}"
 
 
+def test_command_prefix_names_every_figure(tmp_path):
+    done = run(bench_file(tmp_path / "counter.txt", 7), "--vdd", VDD, "--expect", 10, "--prefix", "low_")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["low_count_error = 3", "low_count = 7", "low_unknown_bits = 0", "low_cosim_alive = 1"]
+
+
 def test_command_fails_on_a_missing_file(tmp_path):
     done = run(tmp_path / "counter.txt", "--vdd", VDD)
     assert done.returncode == 1
