@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: one mismatch sample's threshold at mid code, its trim code, and its threshold after trim."""
 
+import math
 import os
 import re
 import sys
@@ -8,9 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from calib.scurve import CODES, MID_CODE, pick_code  # noqa: E402
 from measure import spicelog  # noqa: E402
-from measure.netlist import logical_lines  # noqa: E402
+from measure.netlist import NetlistError, latch_probe  # noqa: E402
 from measure.runtime import RuntimeLogError, cpu_seconds  # noqa: E402
 
 # The global threshold sits 72 mV above the shaper's designed rest level (vref_sh), about 1200 e.
@@ -20,6 +20,9 @@ VREF_SH = 0.5
 THRESHOLD_ABOVE = 0.072
 TARGET_E = 1200
 CHARGE_E = 2400
+
+CODES = 64
+MID_CODE = 32
 
 # The first run starts with the gain pulse and the threshold out of reach. Then rst holds the
 # fire latch clear, so a trip starts no discharge and the shaper stays at rest, and vth falls
@@ -67,6 +70,20 @@ class TrimError(Exception):
     pass
 
 
+def pick_code(threshold_mv, target_mv, lsb_mv):
+    """The code whose threshold lies nearest the target.
+
+    threshold_mv is the pixel's threshold at the mid code and lsb_mv the threshold's rise for one code step.
+    A higher code raises the threshold, so lsb_mv must be positive; a pixel that sits high gets a code below 32.
+    """
+    if not all(map(math.isfinite, (threshold_mv, target_mv, lsb_mv))):
+        raise ValueError("threshold, target and LSB must be finite numbers")
+    if lsb_mv <= 0:
+        raise ValueError(f"an LSB of {lsb_mv} mV: a higher code must raise the threshold")
+    code = MID_CODE + round((target_mv - threshold_mv) / lsb_mv)
+    return min(max(code, 0), CODES - 1)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
@@ -81,47 +98,6 @@ def channel():
             line = " ".join(nodes.get(word, word) for word in line.split())
         lines.append(line)
     return "\n".join(lines)
-
-
-def subcircuits(text):
-    """Each subcircuit's name and the words of its body's lines."""
-    blocks, name = {}, None
-    for line in logical_lines(text.lower()):
-        words = line.split()
-        if words[0] == ".subckt" and len(words) > 1:
-            name = words[1]
-            blocks[name] = []
-        elif words[0] == ".ends":
-            name = None
-        elif name:
-            blocks[name].append(words)
-    return blocks
-
-
-def latch_probe(text):
-    """The fire latch node as the deck's top level reaches it, in the form that the core's netlist uses.
-
-    An extracted core is flat and names the node xcontrol_q. The schematic places the discharge
-    control as Xcontrol, whose latch node is q.
-    """
-    blocks = subcircuits(text)
-    if "core" not in blocks:
-        raise TrimError("the netlist holds no subcircuit core")
-    core = blocks["core"]
-    flat = any("xcontrol_q" in words[1:] for words in core)
-    nested = False
-    for words in core:
-        if words[0] == "xcontrol":
-            model = [word for word in words[1:] if "=" not in word][-1]
-            nested = any("q" in device[1:] for device in blocks.get(model, []))
-    if flat and nested:
-        raise TrimError("the core holds both the net xcontrol_q and Xcontrol with its node q")
-    if flat:
-        return "xcore.xcontrol_q"
-    if nested:
-        return "xcore.xcontrol.q"
-    raise TrimError("the core holds neither the net xcontrol_q (extracted) nor Xcontrol with a node q "
-                    "(schematic), so the fire latch can't be cleared")
 
 
 def ladder_window():
@@ -408,5 +384,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, RuntimeLogError, ValueError) as error:
+    except (TrimError, NetlistError, RuntimeLogError, ValueError) as error:
         sys.exit(f"trim: {error}")

@@ -11,10 +11,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.trim import TrimError, latch_probe  # noqa: E402
 from calib.scurve import FALLING, ScurveError, fit_scurve, threshold_scan  # noqa: E402
 from measure import scan  # noqa: E402
 from measure.edges import EdgeError, read_wrdata_vectors  # noqa: E402
+from measure.netlist import NetlistError, latch_probe  # noqa: E402
 from measure.runtime import RuntimeLogError  # noqa: E402
 from model import fit, spice  # noqa: E402
 from model.bench import osdi  # noqa: E402
@@ -297,6 +297,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ParameterError, fit.FitError, spice.SpiceError, TrimError, RuntimeLogError, ScurveError,
+    except (ParameterError, fit.FitError, spice.SpiceError, NetlistError, RuntimeLogError, ScurveError,
             scan.ScanError, EdgeError, KeyError, ValueError) as error:
         sys.exit(f"scan: {error}")

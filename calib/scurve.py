@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""S-curve fits for a pixel's threshold, gain and ENC, and the trim code choice."""
+"""S-curve fits for a pixel's threshold, gain and ENC."""
 
 import argparse
 import math
@@ -10,9 +10,6 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 from scipy.special import chdtrc, erf
-
-CODES = 64
-MID_CODE = 32
 
 ELECTRON_CHARGE = 1.602176634e-19
 INJECTOR_CAPACITANCE = 4.8e-15
@@ -33,20 +30,6 @@ MIN_CHI2_PROBABILITY = 1e-6
 
 class ScurveError(ValueError):
     pass
-
-
-def pick_code(threshold_mv, target_mv, lsb_mv):
-    """The code whose threshold lies nearest the target.
-
-    threshold_mv is the pixel's threshold at the mid code and lsb_mv the threshold's rise for one code step.
-    A higher code raises the threshold, so lsb_mv must be positive; a pixel that sits high gets a code below 32.
-    """
-    if not all(map(math.isfinite, (threshold_mv, target_mv, lsb_mv))):
-        raise ValueError("threshold, target and LSB must be finite numbers")
-    if lsb_mv <= 0:
-        raise ValueError(f"an LSB of {lsb_mv} mV: a higher code must raise the threshold")
-    code = MID_CODE + round((target_mv - threshold_mv) / lsb_mv)
-    return min(max(code, 0), CODES - 1)
 
 
 # S-curve fit

@@ -98,8 +98,8 @@ Second review
        the circuit. With the wrong sign a pixel 6 mV high ends 12 mV high.
      - major
      - A higher code raises the threshold by about 0.6 mV per LSB. The trim bench picks each
-       sample's code with ``calib.scurve.pick_code``, which refuses an LSB that is not positive.
-     - trim bench (row ``trim_lsb_mv``), ``tests/test_scurve.py``
+       sample's code with ``benches.trim.pick_code``, which refuses an LSB that is not positive.
+     - trim bench (row ``trim_lsb_mv``), ``tests/test_trim.py``
 
 Third review
 ------------

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import edges
-from model import spice
+from measure import edges, spicelog
 
 NOISE_FIGURES = ("gain_uv_per_e", "noise_mv", "enc_e")
 
@@ -23,8 +22,8 @@ class ScanError(ValueError):
 def noise_figures(log):
     """Charge gain (uV/e), output noise (mV) and ENC (e) from the noise run's log, which must agree."""
     try:
-        found = spice.figures(log, NOISE_FIGURES)
-    except spice.SpiceError as error:
+        found = spicelog.figures(log, NOISE_FIGURES)
+    except spicelog.SpiceLogError as error:
         raise ScanError(str(error)) from None
     for name in NOISE_FIGURES:
         if not found[name] > 0:

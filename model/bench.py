@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.trim import TrimError, latch_probe  # noqa: E402
+from measure.netlist import NetlistError, latch_probe  # noqa: E402
 from measure.runtime import RuntimeLogError  # noqa: E402
 from model import fit, spice  # noqa: E402
 from model.parameters import CHARGE, HALF_THRESHOLD, ParameterError, corner_parameters, pulse  # noqa: E402
@@ -141,5 +141,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ParameterError, fit.FitError, spice.SpiceError, TrimError, RuntimeLogError, KeyError, ValueError) as error:
+    except (ParameterError, fit.FitError, spice.SpiceError, NetlistError, RuntimeLogError, KeyError, ValueError) as error:
         sys.exit(f"model: {error}")

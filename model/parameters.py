@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.trim import TrimError, latch_probe  # noqa: E402
+from measure.netlist import NetlistError, latch_probe  # noqa: E402
 from model import fit, spice  # noqa: E402
 
 SENSOR = 100e-15
@@ -222,7 +222,7 @@ def corner_parameters(folder=None, header=None, netlist=None, supply=None):
     supply = float(supply if supply is not None else os.environ["SIGNOFF_VDD"])
     try:
         probe = latch_probe(Path(netlist).read_text())
-    except TrimError as error:
+    except NetlistError as error:
         raise ParameterError(str(error)) from error
 
     _, core_seconds = spice.run(folder, "core", core_deck(header, netlist, supply, probe))

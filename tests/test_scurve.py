@@ -1,4 +1,3 @@
-import math
 import random
 import subprocess
 import sys
@@ -9,8 +8,8 @@ import numpy as np
 import pytest
 
 from calib.scurve import (
-    FALLING, INJECTOR_E_PER_MV, RISING, ScurveError, ScurveFit, charge_scan, erf_curve, fit_scurve, pick_code,
-    read_scan, threshold_scan)
+    FALLING, INJECTOR_E_PER_MV, RISING, ScurveError, ScurveFit, charge_scan, erf_curve, fit_scurve, read_scan,
+    threshold_scan)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCANS = ROOT / "tests" / "cases" / "scurves"
@@ -24,44 +23,6 @@ MIDPOINT_OF_SIGMA = 0.25
 SIGMA_RATIO = 0.25
 PULLS = 4.0
 GAIN_RATIO = 0.02
-
-
-# trim code choice
-
-def test_high_pixel_gets_a_lower_code():
-    # 6 mV high at 0.6 mV a step: ten codes down.
-    assert pick_code(86.0, 80.0, 0.6) == 22
-
-
-def test_low_pixel_gets_a_higher_code():
-    assert pick_code(74.0, 80.0, 0.6) == 42
-
-
-def test_steps_round_to_the_nearest_code():
-    assert pick_code(80.0, 80.0, 0.6) == 32
-    assert pick_code(80.35, 80.0, 0.6) == 31
-    assert pick_code(80.25, 80.0, 0.6) == 32
-
-
-def test_lsb_scales_the_correction():
-    assert pick_code(86.0, 80.0, 1.2) == 27
-
-
-def test_range_is_clipped():
-    assert pick_code(200.0, 80.0, 0.6) == 0
-    assert pick_code(0.0, 80.0, 0.6) == 63
-
-
-@pytest.mark.parametrize("lsb", [0.0, -0.6])
-def test_wrong_direction_is_refused(lsb):
-    with pytest.raises(ValueError, match="raise the threshold"):
-        pick_code(86.0, 80.0, lsb)
-
-
-@pytest.mark.parametrize("value", [math.nan, math.inf])
-def test_non_numbers_are_refused(value):
-    with pytest.raises(ValueError):
-        pick_code(value, 80.0, 0.6)
 
 
 # S-curve fit: the generated cases

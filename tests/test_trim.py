@@ -1,12 +1,10 @@
+import math
 import re
-from pathlib import Path
 
 import pytest
 
 from benches import trim
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 PROBE = "xcore.xcontrol_q"
 
@@ -156,54 +154,6 @@ def test_gain_pulse_is_2400_electrons():
     assert "let gain_uv_per_e = 1e6 * (peak - rest) / 2400" in text
 
 
-# latch probe
-
-def schematic_core():
-    return "\n".join((ROOT / "circuit" / name).read_text() for name in ("dischargectl.spice", "core.spice"))
-
-
-def test_extracted_core_gives_the_flat_name():
-    assert trim.latch_probe((CASES / "trim_core_extracted.spice").read_text()) == "xcore.xcontrol_q"
-
-
-def test_schematic_core_gives_the_nested_name():
-    assert trim.latch_probe(schematic_core()) == "xcore.xcontrol.q"
-
-
-def test_neither_form_fails():
-    text = re.sub(r"\bxcontrol_q\b", "xcontrol_z", (CASES / "trim_core_extracted.spice").read_text())
-    assert "xcontrol_qn" in text
-    with pytest.raises(trim.TrimError, match="neither"):
-        trim.latch_probe(text)
-
-
-def test_latch_net_outside_the_core_is_not_taken():
-    text = (CASES / "trim_core_extracted.spice").read_text()
-    core, rest = text.split(".ends core")
-    moved = re.sub(r"\bxcontrol_q\b", "xcontrol_z", core) + ".ends core" + rest.replace("XM1 out in", "XM1 xcontrol_q in")
-    with pytest.raises(trim.TrimError, match="neither"):
-        trim.latch_probe(moved)
-
-
-def test_control_without_a_latch_node_fails():
-    text = re.sub(r"\bq\b", "latch", schematic_core())
-    with pytest.raises(trim.TrimError, match="neither"):
-        trim.latch_probe(text)
-
-
-def test_both_forms_at_once_fail():
-    text = (CASES / "trim_core_extracted.spice").read_text().replace(
-        ".ends core", "Xcontrol fire fired rst dis_ctl vb_dly vb_pulse vdd vss dischargectl\n.ends core")
-    text += (ROOT / "circuit" / "dischargectl.spice").read_text()
-    with pytest.raises(trim.TrimError, match="both"):
-        trim.latch_probe(text)
-
-
-def test_netlist_without_core_fails():
-    with pytest.raises(trim.TrimError, match="no subcircuit core"):
-        trim.latch_probe((ROOT / "circuit" / "disc.spice").read_text())
-
-
 # ngspice output
 
 LOG = """No. of Data Rows : 2233
@@ -333,3 +283,41 @@ def test_rerun_on_its_own_runs_at_its_temperature_with_its_step():
     assert control.index("option temp=0") < control.index("tran 1n")
     assert re.search(r"^tran 1n \S+ 0 2e-09$", control, re.M)
     assert control.count("option temp") == 1
+
+
+# trim code choice
+
+def test_high_pixel_gets_a_lower_code():
+    # 6 mV high at 0.6 mV a step: ten codes down.
+    assert trim.pick_code(86.0, 80.0, 0.6) == 22
+
+
+def test_low_pixel_gets_a_higher_code():
+    assert trim.pick_code(74.0, 80.0, 0.6) == 42
+
+
+def test_steps_round_to_the_nearest_code():
+    assert trim.pick_code(80.0, 80.0, 0.6) == 32
+    assert trim.pick_code(80.35, 80.0, 0.6) == 31
+    assert trim.pick_code(80.25, 80.0, 0.6) == 32
+
+
+def test_lsb_scales_the_correction():
+    assert trim.pick_code(86.0, 80.0, 1.2) == 27
+
+
+def test_range_is_clipped():
+    assert trim.pick_code(200.0, 80.0, 0.6) == 0
+    assert trim.pick_code(0.0, 80.0, 0.6) == 63
+
+
+@pytest.mark.parametrize("lsb", [0.0, -0.6])
+def test_wrong_direction_is_refused(lsb):
+    with pytest.raises(ValueError, match="raise the threshold"):
+        trim.pick_code(86.0, 80.0, lsb)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_non_numbers_are_refused(value):
+    with pytest.raises(ValueError):
+        trim.pick_code(value, 80.0, 0.6)

@@ -291,14 +291,18 @@ ends with `SIGNOFF OPEN`, which CI accepts.
 |---|---|
 | `circuit/` | csa, feedback, dischargectl, injector, core, shaper, disc, trimdac, channel |
 | `layout/` | the core's gdstk script, its PCell maker and its picture |
-| `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search |
+| `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search and code choice |
 | `sizing/` | gm/ID sweep and its tables |
-| `measure/` | edge count, counter readout, loop gain, noise contributors, scan figures and CPU time read from bench output |
+| `measure/` | edge count, counter readout, loop gain, noise contributors, scan figures and CPU time read from bench output, the fire latch's node in a core netlist |
 | `model/` | Verilog-A model of the chain, its parameter fits from block runs, the model bench |
-| `calib/` | S-curve fit, trim code choice, scan bench on the model and its long record |
+| `calib/` | S-curve fit, scan bench on the model and its long record |
 | `rtl/`, `verif/` | counter and test sequencer, their d_cosim wrapper, the self-checking and reset testbenches |
 | `flow/` | configuration, constraints and script for the stock OpenROAD flow |
 | `signoff/` | sign-off configurations of the channel and the core, locked limits, open items |
 | `crossings/` | crossing corners and the script that writes their table |
 | `records/` | configuration of the records too long for CI, and the datasheet's plot and table script |
 | `doc/` | datasheet, design review, design failures, crossing, pair and S-curve tables, plots |
+
+The Python folders are layered with measure/ at the bottom, then benches/, model/ and calib/. A module
+imports only from its own folder or the ones below it, so the probe naming of the fire latch and the
+reader of printed figures sit in measure/, where every bench can reach them.
