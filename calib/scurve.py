@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import curve_fit, minimize
 from scipy.special import chdtrc, erf
 
 ELECTRON_CHARGE = 1.602176634e-19
@@ -143,21 +143,27 @@ def fit_scurve(values, counts, trials, direction):
     # binomial maximum-likelihood fit. The curve behind the errors moves halfway to each new fit,
     # because with few points in the transition full steps can swing between two fits for ever.
     parameters = np.array([midpoint0, sigma0])
-    weighting = None
+    weighting, fits, settled = None, [], False
     floor = 0.5 / (trials + 1.0)
     for _ in range(MAX_REWEIGHTS):
-        try:
-            parameters, covariance = curve_fit(model, scaled, fraction, p0=parameters, sigma=errors,
-                                               absolute_sigma=True, bounds=([-np.inf, 1e-6], [np.inf, np.inf]))
-        except (RuntimeError, ValueError) as error:
-            raise ScurveError(f"the fit did not converge: {error}") from None
+        parameters, covariance = _weighted_fit(model, scaled, fraction, errors, parameters)
         if weighting is not None and np.all(np.abs(parameters - weighting) <= SETTLED * parameters[1]):
+            settled = True
             break
+        fits.append(parameters)
         weighting = parameters if weighting is None else 0.5 * (weighting + parameters)
-        probability = np.clip(model(scaled, *weighting), floor, 1.0 - floor)
-        errors = np.sqrt(probability * (1.0 - probability) / trials)
-    else:
-        raise ScurveError(f"the fit did not settle in {MAX_REWEIGHTS} reweightings")
+        errors = _binomial_errors(model(scaled, *weighting), trials, floor)
+
+    # Even half steps can swing for ever, as on a 12-point scan in steps of one sigma with 50
+    # trials. Such a fit goes to the likelihood's maximum directly, from between its last two
+    # fits, and that maximum must pass the same settling test as a reweighting.
+    if not settled:
+        start = np.mean(fits[-2:], axis=0)
+        maximum = _likelihood_maximum(scaled, fraction, trials, direction, floor, start)
+        errors = _binomial_errors(model(scaled, *maximum), trials, floor)
+        parameters, covariance = _weighted_fit(model, scaled, fraction, errors, maximum)
+        if not np.all(np.abs(parameters - maximum) <= SETTLED * parameters[1]):
+            raise ScurveError(f"the fit did not settle in {MAX_REWEIGHTS} reweightings or at the likelihood's maximum")
     if not np.all(np.isfinite(covariance)):
         raise ScurveError("the fit left its parameters undetermined")
 
@@ -178,6 +184,52 @@ def fit_scurve(values, counts, trials, direction):
                     points=len(values))
     _check_fit(fit, values, fraction)
     return fit
+
+
+def _weighted_fit(model, scaled, fraction, errors, start):
+    try:
+        return curve_fit(model, scaled, fraction, p0=start, sigma=errors, absolute_sigma=True,
+                         bounds=([-np.inf, 1e-6], [np.inf, np.inf]))
+    except (RuntimeError, ValueError) as error:
+        raise ScurveError(f"the fit did not converge: {error}") from None
+
+
+def _binomial_errors(probability, trials, floor):
+    probability = np.clip(probability, floor, 1.0 - floor)
+    return np.sqrt(probability * (1.0 - probability) / trials)
+
+
+def _likelihood_maximum(scaled, fraction, trials, direction, floor, start):
+    """Midpoint and sigma (scaled) at the maximum of the likelihood that the reweighting settles on.
+
+    That is the binomial likelihood, except that a point whose probability lies beyond the floor
+    keeps the floor's variance, as its error does in the reweighting. Both then have the same
+    stationary point.
+    """
+    sign = 1.0 if direction == RISING else -1.0
+    variance_floor = floor * (1.0 - floor)
+    total = float(np.sum(trials))
+
+    def negative(theta):
+        midpoint, sigma = theta[0], math.exp(theta[1])
+        z = (scaled - midpoint) / sigma
+        probability = erf_curve(scaled, midpoint, sigma, direction)
+        held = np.clip(probability, floor, 1.0 - floor)
+        beyond = fraction * (probability - held) - 0.5 * (probability ** 2 - held ** 2)
+        likelihood = fraction * np.log(held) + (1.0 - fraction) * np.log1p(-held) + beyond / variance_floor
+        density = np.exp(-0.5 * z * z) / math.sqrt(2.0 * math.pi)
+        slope = sign * density * trials * (fraction - probability) / (held * (1.0 - held))
+        gradient = np.array([-np.sum(slope) / sigma, -np.sum(slope * z)])
+        return -np.sum(trials * likelihood) / total, -gradient / total
+
+    try:
+        found = minimize(negative, [start[0], math.log(start[1])], jac=True, method="BFGS",
+                         options={"gtol": 1e-10, "maxiter": 1000})
+    except (FloatingPointError, ValueError) as error:
+        raise ScurveError(f"the likelihood's maximum was not found: {error}") from None
+    if not np.all(np.isfinite(found.x)):
+        raise ScurveError("the likelihood's maximum was not found")
+    return np.array([found.x[0], math.exp(found.x[1])])
 
 
 def _check_fit(fit, values, fraction):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from calib import scurve
 from calib.scurve import (
     FALLING, INJECTOR_E_PER_MV, RISING, ScurveError, ScurveFit, charge_scan, erf_curve, fit_scurve, read_scan,
     threshold_scan)
@@ -16,9 +17,18 @@ SCANS = ROOT / "tests" / "cases" / "scurves"
 SCRIPT = ROOT / "calib" / "scurve.py"
 CASES = tomllib.loads((SCANS / "cases.toml").read_text())["case"]
 
-# Cases that miss, by name, with what they give. They are run and reported, and do not fail.
-LISTED_MISSES = {}
+# Cases that miss, by name, with the reason. Each runs as a strict xfail, so it fails the suite
+# once it passes and must then leave this list.
+LISTED_MISSES = {
+    "threshold_coarse_steps_of_5_mV_30_trials":
+        "refused with 2 points in the transition: the fit (144.53 +- 0.61 mV, sigma 3.98 +- 0.58 mV) puts 137 mV "
+        "at 97.1 % and 152 mV at 3.0 %, and the drawn curve also has only 2 points between 5 and 95 %",
+    "threshold_coarse_steps_of_5_mV_50_trials":
+        "refused with 2 points in the transition: the fit (142.22 +- 0.47 mV, sigma 3.99 +- 0.45 mV) puts 135 mV "
+        "at 96.5 % and 150 mV at 2.6 %, where the drawn curve has 3 points between 5 and 95 %",
+}
 
+ENC_E = 70.0
 MIDPOINT_OF_SIGMA = 0.25
 SIGMA_RATIO = 0.25
 PULLS = 4.0
@@ -55,6 +65,17 @@ def misses(case):
         return [f"refused: {error}"]
     found = []
     midpoint, sigma = case["midpoint"], case["sigma"]
+
+    # a coarse scan is judged by its own errors alone
+    if "within_errors" in case:
+        limit = case["within_errors"]
+        enc = figures.enc_e, figures.enc_e_error
+        for name, (value, error), drawn in (("50 % point", (fit.midpoint, fit.midpoint_error), midpoint),
+                                            ("sigma", (fit.sigma, fit.sigma_error), sigma), ("ENC", enc, ENC_E)):
+            if not abs(value - drawn) <= limit * error:
+                found.append(f"{name} {value:.4g} +- {error:.2g} against {drawn:g}, more than {limit:g} errors")
+        return found
+
     if abs(fit.midpoint - midpoint) > min(PULLS * fit.midpoint_error, MIDPOINT_OF_SIGMA * sigma):
         found.append(f"50 % point {fit.midpoint:.4g} +- {fit.midpoint_error:.2g} against {midpoint:g}")
     if abs(fit.sigma / sigma - 1) > SIGMA_RATIO or abs(fit.sigma - sigma) > PULLS * fit.sigma_error:
@@ -68,13 +89,14 @@ def misses(case):
     return found
 
 
-@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def with_listed_misses(cases):
+    return [pytest.param(case, id=case["name"], marks=pytest.mark.xfail(strict=True, reason=LISTED_MISSES[case["name"]]))
+            if case["name"] in LISTED_MISSES else pytest.param(case, id=case["name"]) for case in cases]
+
+
+@pytest.mark.parametrize("case", with_listed_misses(CASES))
 def test_generated_case(case):
     found = misses(case)
-    if case["name"] in LISTED_MISSES:
-        print(f"listed miss {case['name']}: {'; '.join(found) or 'passes now'}")
-        if found:
-            pytest.xfail(f"listed miss: {'; '.join(found)}")
     assert not found, "; ".join(found)
 
 
@@ -153,6 +175,32 @@ def test_reweighting_settles_with_few_points_in_the_transition():
     fit = fit_scurve(values, [10, 10, 10, 9, 10, 10, 3, 2, 0, 0, 0, 0], 10, FALLING)
     assert fit.midpoint == pytest.approx(146.2, abs=0.1)
     assert fit.sigma == pytest.approx(3.08, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["threshold_coarse_steps", "charge_few_trials_noisy",
+                                  "threshold_coarse_steps_of_4.2_mV_20_trials"])
+def test_likelihood_maximum_is_where_the_reweighting_settles(monkeypatch, name):
+    values, counts, trials = read_scan(SCANS / f"{name}.txt")
+    direction = RISING if name.startswith("charge") else FALLING
+    settled = fit_scurve(values, counts, trials, direction)
+    monkeypatch.setattr(scurve, "MAX_REWEIGHTS", 1)
+    direct = fit_scurve(values, counts, trials, direction)
+    assert direct.midpoint == pytest.approx(settled.midpoint, abs=1e-3 * settled.sigma)
+    assert direct.sigma == pytest.approx(settled.sigma, abs=1e-3 * settled.sigma)
+    assert direct.midpoint_error == pytest.approx(settled.midpoint_error, rel=1e-2)
+    assert direct.sigma_error == pytest.approx(settled.sigma_error, rel=1e-2)
+
+
+@pytest.mark.parametrize("name, direction, midpoint, sigma", [
+    # half steps keep swinging between about 143.22 mV, sigma 4.21 mV, and 143.30 mV, sigma 4.09 mV
+    ("threshold_coarse_reweighting_swings", FALLING, 143.26, 4.16),
+    # and here from 1196 e, sigma 82 e, to 1209 e, sigma 64 e, without a pattern
+    ("charge_coarse_reweighting_swings", RISING, 1200.96, 76.27),
+])
+def test_swinging_reweighting_goes_to_the_likelihood_maximum(name, direction, midpoint, sigma):
+    fit = fit_scurve(*read_scan(SCANS / f"{name}.txt"), direction)
+    assert fit.midpoint == pytest.approx(midpoint, abs=0.01 * sigma)
+    assert fit.sigma == pytest.approx(sigma, abs=0.01 * sigma)
 
 
 def test_errors_match_the_scatter():

@@ -86,6 +86,40 @@ CASES = [
          values=grid(124, 164, 0.5), curve=lambda value, midpoint, sigma: 0.6, trials=100, seed=25, expect="refuse"),
 ]
 
+# Coarse scans of 12 points, as a tester takes them to save time, in steps of 0.8 to 1.2 sigma
+# with 20 to 50 trials. Each is judged by how many of its own errors its fit lies from the values
+# it was drawn with. The seeds of the grid were fixed before any fit was run. The two scans at
+# the end are ones on which the reweighting alone never settles. Their seeds are the first from
+# 100 on that gave such a scan on their grids.
+COARSE = dict(expect="fit", within_errors=4.0)
+COARSE_GRID = [
+    ("charge", grid(900, 1516, 56), 20), ("charge", grid(830, 1600, 70), 50), ("charge", grid(740, 1664, 84), 30),
+    ("charge", grid(800, 1570, 70), 20), ("charge", grid(760, 1684, 84), 50), ("charge", grid(880, 1496, 56), 50),
+    ("threshold", grid(125, 162.4, 3.4), 20), ("threshold", grid(121, 167.2, 4.2), 50),
+    ("threshold", grid(117, 172, 5), 30), ("threshold", grid(122, 168.2, 4.2), 20),
+    ("threshold", grid(120, 175, 5), 50), ("threshold", grid(126, 163.4, 3.4), 50),
+]
+
+
+def coarse_case(scan, values, trials, seed, name=None, about=None):
+    known = CHARGE if scan == "charge" else THRESHOLD
+    step = round(values[1] - values[0], 6)
+    unit = "e" if scan == "charge" else "mV"
+    name = name or f"{scan}_coarse_steps_of_{step:g}_{unit}_{trials}_trials"
+    sigmas = step / known["sigma"]
+    about = about or f"{scan} scan of 12 points in {step:g} {unit} steps ({sigmas:.2f} sigma), {trials} trials a point"
+    return dict(known, **COARSE, name=name, about=about, values=values, trials=trials, seed=seed,
+                curve=rising if scan == "charge" else falling)
+
+
+CASES += [coarse_case(scan, values, trials, seed) for seed, (scan, values, trials) in enumerate(COARSE_GRID, start=31)]
+CASES += [
+    coarse_case("charge", grid(780, 1704, 84), 50, seed=929, name="charge_coarse_reweighting_swings",
+                about="charge scan of 12 points in 84 e steps (1.20 sigma), 50 trials a point, whose reweighting swings"),
+    coarse_case("threshold", grid(121, 167.2, 4.2), 50, seed=523, name="threshold_coarse_reweighting_swings",
+                about="threshold scan of 12 points in 4.2 mV steps (1.00 sigma), 50 trials a point, whose reweighting swings"),
+]
+
 
 def scan_text(case):
     generator = random.Random(case["seed"])
@@ -120,6 +154,8 @@ def manifest_text():
         lines.append(f'expect = "{case["expect"]}"')
         lines.append(f"midpoint = {case['midpoint']!r}")
         lines.append(f"sigma = {case['sigma']!r}")
+        if "within_errors" in case:
+            lines.append(f"within_errors = {case['within_errors']!r}")
         if case["scan"] == "charge":
             lines.append(f"threshold_mv = {case['threshold_mv']!r}")
         else:

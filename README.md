@@ -96,7 +96,9 @@ scan with no transition (every trial counted, none counted, a flat level, or end
 plateaus), one whose counts run the wrong way, one with fewer than 3 points in the transition, one
 whose 50 % point or width (the 16 and 84 % points) lies outside the scanned range, one whose points
 scatter far more than binomial counts around the best erf, and malformed input. The synthetic scans in `tests/cases/scurves/` are
-written with fixed seeds by the `generate.py` beside them.
+written with fixed seeds by the `generate.py` beside them. A coarse scan in steps of more than about
+one sigma can leave only 2 points in the transition and be refused even when it is clean, as the
+two there in 5 mV steps (1.19 sigma) are.
 
 ## Model
 

@@ -191,6 +191,24 @@ came out 1.74 of its quoted errors low on average. `calib/scurve.py` now takes t
 the fitted curve until the fit settles, which gives the binomial maximum-likelihood fit, and the
 same scans read 0.03 errors low with a spread of 1.02.
 
+**Coarse scans refused because the reweighting never settled.** A threshold scan of 12 points in
+4.2 mV steps (one sigma) with 50 trials a point was refused after 100 reweightings. Even with the
+curve behind the errors moving halfway to each new fit, the fits kept swinging between 143.22 mV
+with a sigma of 4.21 mV and 143.30 mV with 4.09 mV. A charge scan in 84 e steps (1.2 sigma) with
+50 trials wandered between 1196 and 1209 e without a pattern. A fit that has not settled after
+its reweightings now goes straight to the maximum of the likelihood that the reweighting solves,
+starting between its last two fits, and that maximum must pass the same settling test. Scans that
+settle take the same path as before and give the same fits. In
+`test_swinging_reweighting_goes_to_the_likelihood_maximum` the two scans now give 143.26 +- 0.59 mV
+with a sigma of 4.16 +- 0.56 mV, and 1201 +- 11 e with 76 +- 10 e, against 144 mV, 4.2 mV, 1200 e
+and 70 e drawn.
+
+Twelve more coarse scans (steps of 0.8 to 1.2 sigma, 20 to 50 trials) are among the generated
+cases of `test_generated_case`. Ten fit within 4 of their own errors of the values drawn. The two
+in 5 mV steps (1.19 sigma) are refused because the fitted curve leaves only 2 points between 5 and
+95 %, and they stay as listed misses, because a fit needs 3 points in the transition. Steps of
+more than one sigma therefore risk a refusal whatever the number of trials.
+
 ## Model
 
 Figures in this part are from the model bench (`signoff sim signoff/thalpix.toml model`) at the
