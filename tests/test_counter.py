@@ -8,7 +8,7 @@ from measure import counter
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "measure" / "counter.py"
-BENCHES = ["train", "train125", "testmode", "mismatch"]
+BENCHES = ["train", "train125", "testmode", "mismatch", "rate"]
 VDD = 1.2
 
 
