@@ -17,13 +17,16 @@ Vinj inj 0 0
 * A failed operating point would leave the fire latch half set, so it starts cleared.
 .ic v(xcore.xcontrol.q)=0
 
-* The last hit's discharge is over well within 0.5 us.
-.csparam t_stop={t_end + 0.5u}
+* The last hit's discharge is over well within 0.3 us.
+.csparam t_stop={t_end + 0.3u}
 
+* Between hits the run takes steps of up to 4 ns, not the 2 ns of the other benches. The fired
+* edges then move by 0.3 ns at most and the run takes a quarter less CPU time, which keeps ff_hot
+* under 3 minutes.
 .control
 save v(sh) v(hit) v(fired) v(vdd)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 0.5n $&t_stop 0 2n
+tran 0.5n $&t_stop 0 4n
 
 * counter bits
 * Only the times that measure/counter.py reads go to the file: 8 ns, before the counter's reset
