@@ -111,6 +111,44 @@ $(PAIRS_DIR)/%.log:
 	$(SIGNOFF) sim $(RECORDS_CONFIG) pairs --corner $* -j 1 --out $(PAIRS_DIR)/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 
+# Count-rate record: a Poisson train for each rate, drawn once into its own deck and counted on the
+# extracted core at each corner, three simulations at a time. The hits of a rate keep its run within
+# about 10 CPU-minutes (README), and its seed is the rate in kcps. RATE_CORNERS and RATES can name fewer.
+RATE_DIR      := $(BUILD)/rate
+RATE_CORNERS  ?= $(RECORD_CORNERS)
+RATES         ?= 0.5 1 2 4 6 8 10
+RATE_TRAIN_0.5 := --hits 50 --seed 500
+RATE_TRAIN_1   := --hits 80 --seed 1000
+RATE_TRAIN_2   := --hits 105 --seed 2000
+RATE_TRAIN_4   := --hits 125 --seed 4000
+RATE_TRAIN_6   := --hits 135 --seed 6000
+RATE_TRAIN_8   := --hits 140 --seed 8000
+RATE_TRAIN_10  := --hits 140 --seed 10000
+RATE_COMMAND  := make rate$(if $(filter command line,$(origin RATE_CORNERS)), RATE_CORNERS='$(RATE_CORNERS)')$(if $(filter command line,$(origin RATES)), RATES='$(RATES)')
+
+.PHONY: rate rate-trains rate-runs
+
+rate: cosim gds
+	rm -rf $(RATE_DIR)
+	$(MAKE) --no-print-directory rate-trains
+	$(MAKE) --no-print-directory -j3 rate-runs
+	$(PYTHON) measure/rate.py table $(RATE_DIR)/runs --corners $(RATE_CORNERS) --rates $(RATES) --command "$(RATE_COMMAND)" \
+	  --output doc/rate.md --plot doc/plots/count_rate.png
+
+rate-trains: $(foreach rate,$(RATES),$(RATE_DIR)/trains/rate_$(rate).spice)
+
+$(RATE_DIR)/trains/rate_%.spice: benches/arrivals.py benches/rate.spice
+	$(PYTHON) benches/arrivals.py --rate-mcps $* $(RATE_TRAIN_$*) --deck benches/rate.spice --output $@
+
+rate-runs: $(foreach corner,$(RATE_CORNERS),$(foreach rate,$(RATES),$(RATE_DIR)/runs/$(corner)/$(rate).log))
+
+$(RATE_DIR)/runs/%.log:
+	mkdir -p $(@D)
+	corner=$(patsubst %/,%,$(dir $*)); rate=$(notdir $*); \
+	$(SIGNOFF) sim $(RECORDS_CONFIG) rate_curve --corner $$corner -j 1 -D train=$(RATE_DIR)/trains/rate_$$rate.spice \
+	  --out $(RATE_DIR)/runs/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
 # Long threshold scan of the model at tt, its table and its plot for the datasheet
 SCURVE_DIR := $(BUILD)/scurve
 

@@ -205,7 +205,8 @@ def table_text(command, corners, rates, runs, trains, fits):
              "with the shaper, discriminator and trim DAC on the schematic. Each train was drawn once with its",
              "own seed by benches/arrivals.py, so every corner counts the same arrivals, and the ideal",
              "counter is non-paralysable with a dead time of exactly 125 ns. The incoming rate is the",
-             "hits over the train's window.", "",
+             "hits over the train's window. The ideal counter's own fit shows how far the trains' scatter",
+             "moves a fitted dead time away from 125 ns.", "",
              f"Made by `{command}`.", "",
              "| Rate set (Mcps) | Hits | Window (us) | Incoming (Mcps) | Ideal counter | " + " | ".join(corners) + " |",
              "|---|---|---|---|---|" + "---|" * len(corners)]
@@ -240,6 +241,7 @@ def plot(path, corners, rates, trains, series, fits):
     grid = [max(incoming) * step / 200 for step in range(201)]
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     axis.plot(grid, [non_paralysable(n, 0.125) for n in grid], color="black", linestyle=":", label="ideal 125 ns")
+    axis.plot(incoming, series["ideal"], marker="x", color="black", linestyle="none", label="ideal, same trains")
     for corner in corners:
         line, = axis.plot(incoming, series[corner], marker="o", linestyle="none", label=corner)
         for model, style in (("non-paralysable", "-"), ("paralysable", "--")):

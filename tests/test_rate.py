@@ -238,6 +238,16 @@ def test_command_fails_on_a_bad_file(tmp_path, spoil, message):
     assert message in done.stderr
 
 
+def test_command_refuses_unknown_counter_bits(tmp_path):
+    files = bench_files(tmp_path)
+    lines = files[1].read_text().splitlines()
+    files[1].write_text(lines[0] + "\n" + lines[1].replace(f"{VDD:.10e}", f"{VDD / 2:.10e}", 1) + "\n")
+    done = run("measure", *files)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "1 counter bits are unknown" in done.stderr
+
+
 def test_command_refuses_a_counter_that_never_ran(tmp_path):
     done = run("measure", *bench_files(tmp_path, early_level=0.0))
     assert done.returncode != 0
