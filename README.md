@@ -35,6 +35,9 @@ gave every other figure unchanged. Both are on the extracted core with the shape
 trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
 (1.32 V, 70 C, fast passives). ENC is an estimate from .noise at the shaper output over the charge
 gain. The run on f97b699 ended `SIGNOFF PASS` for both configurations and took 982 s on 8 cores.
+The rate bench came later, and its two rows come from its own runs on commit 614d722
+(`signoff sim signoff/thalpix.toml rate --corner tt`, and the same at ss_cold and ff_hot), not from
+`make check`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,6 +47,8 @@ gain. The run on f97b699 ended `SIGNOFF PASS` for both configurations and took 9
 | Largest peak deviation in that train (%) | 5 max | 1.28 | 1.74 | 3.04 | train |
 | 20 pulses at 125 ns, counted (stretch) | 20 | 20 | 14 | 20 | train125 |
 | Test mode, injections less counts | 0 | 0 | 0 | 0 | testmode |
+| 40 Poisson hits at 4 Mcps, counts less an ideal 125 ns counter's | 0 min | 0 | 0 | +6 | rate |
+| Fired edges with no hit in the 60 ns before, same train | 0 | 0 | 0 | 0 | rate |
 | CSA loop phase margin (deg) | 55 min | 92.8 | 93.3 | 93.6 | loop |
 | CSA loop margin, discharge on (deg) | 55 min | 64.3 | 71.3 | 58.8 | loop |
 | Shaper loop margin (deg) | 55 min | 99.7 | 86.5 | 75.9 | loop |
@@ -68,8 +73,9 @@ CPU times depend on how busy the machine is. In that run the train took up to 18
 125 ns train 157, a mismatch sample 68, a trim sample 58 (including its runs at 0 C and 70 C), the
 model bench 52 and the scan bench 111, so the train and one mismatch sample were over the budgets of
 3 minutes a run and 1 minute a sample. In the run before it, on commit 614469a with the same figures,
-the largest were 164, 135, 54, 49, 48 and 108 CPU-seconds, all within budget. The logic flow takes
-about 5.5 CPU-minutes on its own.
+the largest were 164, 135, 54, 49, 48 and 108 CPU-seconds, all within budget. The rate bench took
+127, 134 and 146 CPU-seconds at tt, ss_cold and ff_hot in its own runs, three at a time. The logic
+flow takes about 5.5 CPU-minutes on its own.
 
 `signoff/pending` lists what is still open: one crossing, where fast transistors at 1.32 V and 70 C
 with slow passives give a peak deviation of 6.25 % in the 250 ns train (`doc/crossings.md`).
@@ -246,6 +252,71 @@ the charge) puts most of that back, because the ENC is the width over that gain.
 
 ![Threshold scan of the model at tt](doc/plots/scurve_tt.png)
 
+## Count rate
+
+The `rate` bench counts hits that arrive at random, as the channel sees them in a beam. Like the
+train bench, it sets the threshold at half the peak of one isolated 2400 e hit at 0.3 us and clears
+the counter at 0.9 us. Then come 40 hits of 2400 e at a mean of 4 Mcps, drawn by `benches/arrivals.py`
+with seed 4000 into `benches/rate_arrivals.spice`. Each hit is a current source of its own, so hits
+closer than their 5 ns width add up as they would in the sensor. The deck writes `fired` and the
+counter bits, and `measure/rate.py` compares the count with an ideal non-paralysable counter with
+125 ns of dead time on the same arrivals. That counter counts a hit when at least 125 ns have
+passed since the last hit it counted. A train of 40 hits scatters by several per cent around its
+mean rate, so the rows compare the two counts rather than expect a fraction of the hits.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| hits | arrivals in the counted window | |
+| ideal_count | hits that the ideal counter counts | |
+| count | the channel's counter at the end | |
+| rate_margin | count less ideal_count | `rate_margin`, at least 0 |
+| rate_spurious | rising edges of `fired` with no hit in the 60 ns before them | `rate_spurious`, exactly 0 |
+
+| Corner | Hits | ideal_count | count | rate_margin | rate_spurious | CPU-seconds |
+|---|---|---|---|---|---|---|
+| tt | 40 | 27 | 27 | 0 | 0 | 127 |
+| ss_cold | 40 | 27 | 27 | 0 | 0 | 134 |
+| ff_hot | 40 | 27 | 33 | +6 | 0 | 146 |
+
+These come from the runs on commit 614d722 named above, on the extracted core with the shaper,
+discriminator and trim DAC on the schematic. The 40 hits fall within 8.38 us, which is 4.77 Mcps.
+At tt and ss_cold the channel counts exactly the hits that the ideal counter counts. At ff_hot it
+counts six more. Each of those six `fired` edges came 99.5 to 108 ns after the edge before it and
+23 to 33 ns after a hit that the ideal counter drops. At ff_hot the fire latch is therefore ready
+again about 100 ns after it fires, and a hit that arrives late in the discharge is counted. The pair
+record agrees, since at ff_hot it counts both hits of a pair from 100 ns. Note that the 60 ns window
+cannot tell a second firing of the discharge from a real hit when a hit happens to come in the
+60 ns before it.
+
+The bench steps by at most 4 ns between hits, not 2 ns as the other benches do. At 2 ns the same
+runs took 173, 173 and 192 CPU-seconds, which put ff_hot over 3 minutes, and gave the same counts,
+with every edge within 0.3 ns.
+
+`make rate` takes the count-rate curve outside CI. For each rate, `benches/arrivals.py` draws a
+train with the rate in kcps as its seed and writes it into its own copy of the rate bench's deck in
+`build/rate/trains`, and `records/thalpix.records.toml` counts it on the extracted core at tt,
+ss_cold and ff_hot, one run for each corner and rate and three at a time. A train's window ends
+where its next hit would have come, so the hits over the window are an unbiased estimate of the
+incoming rate n, and the count over the window gives the counted rate m. `measure/rate.py table`
+then fits m = n / (1 + n tau) and m = n exp(-n tau) to each corner's points, and to the ideal
+counter's on the same trains, which shows how far the trains' scatter alone moves tau from 125 ns.
+It writes the table to `doc/rate.md` and the curves to `doc/plots/count_rate.png`.
+
+| Rate (Mcps) | 0.5 | 1 | 2 | 4 | 6 | 8 | 10 |
+|---|---|---|---|---|---|---|---|
+| Hits | 50 | 80 | 105 | 125 | 135 | 140 | 140 |
+
+A run costs about 3 CPU-seconds for each hit and about 3 for each microsecond of the train at tt,
+and some 15 % more at ff_hot. The hits above keep each run within about 10 CPU-minutes, so the
+record takes about 3 CPU-hours in 21 runs. The low rates get fewer hits because their trains are
+long and their counts hardly depend on the dead time (n tau is 6 % at 0.5 Mcps), while the high
+rates carry the fit. At 4 Mcps the first 40 hits are those of the rate bench, since the seed is the
+same. The path was checked once at tt with 0.5 and 10 Mcps and 60 and 160 hits
+(`make rate RATE_CORNERS=tt RATES="0.5 10"` with the hits of that time), where the runs took 569 and
+572 CPU-seconds and the non-paralysable fit gave 102 ns at tt against 113 ns for the ideal counter
+on the same two trains. The hits were then cut to those above. The record itself waits for the
+final circuit, so its dead times at the three corners are pending.
+
 ## Running it
 
 The main job builds the core's GDS, runs the 20-pulse train at tt, prints its count and writes
@@ -264,10 +335,14 @@ rewriting `doc/crossings.md`, whose last run on the extracted core took about 33
 
     make crossings
 
-Two more records are too long for CI. `make pairs` runs pairs of 2400 e hits at spacings from 40 to
+Three more records are too long for CI. `make pairs` runs pairs of 2400 e hits at spacings from 40 to
 250 ns on the extracted core at the three corners (about 2.5 CPU-minutes each) and writes
 `doc/pairs.md` and `doc/plots/pairs.png`. `make scurve` takes the model's long threshold scan at tt
-(about 9 CPU-minutes) and writes `doc/scurve.md` and `doc/plots/scurve_tt.png`. After `make check`
+(about 9 CPU-minutes) and writes `doc/scurve.md` and `doc/plots/scurve_tt.png`. `make rate` counts
+Poisson trains from 0.5 to 10 Mcps on the extracted core at the three corners (up to about
+10 CPU-minutes for each of its 21 runs) and writes `doc/rate.md` and `doc/plots/count_rate.png`.
+`RATE_CORNERS` and `RATES` can name fewer, for example `make rate RATE_CORNERS=tt RATES="0.5 10"`.
+After `make check`
 and `make pairs`, `make datasheet-plots` redraws the datasheet's curves from their run folders and
 writes the table of rows into `build/datasheet_rows.md`.
 
@@ -291,9 +366,9 @@ ends with `SIGNOFF OPEN`, which CI accepts.
 |---|---|
 | `circuit/` | csa, feedback, dischargectl, injector, core, shaper, disc, trimdac, channel |
 | `layout/` | the core's gdstk script, its PCell maker and its picture |
-| `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search |
+| `benches/` | ngspice decks, the test fixture and bias periphery, the channel at a deck's top level, the trim search, the Poisson train generator |
 | `sizing/` | gm/ID sweep and its tables |
-| `measure/` | edge count, counter readout, loop gain, noise contributors, scan figures and CPU time read from bench output |
+| `measure/` | edge count, counter readout, loop gain, noise contributors, scan figures, counts against an ideal counter with the dead-time fits, and CPU time read from bench output |
 | `model/` | Verilog-A model of the chain, its parameter fits from block runs, the model bench |
 | `calib/` | S-curve fit, trim code choice, scan bench on the model and its long record |
 | `rtl/`, `verif/` | counter and test sequencer, their d_cosim wrapper, the self-checking and reset testbenches |
