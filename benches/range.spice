@@ -5,9 +5,12 @@ thalpix range: 2400 e and 10 ke hits at 250 ns with the threshold 500 e above re
 .include counter.spice
 
 * One isolated 2400 e pulse at 0.3 us gives the gain, and the threshold then sits 500 e above
-* the rest level. Ten 2400 e hits follow, the counter is cleared, and ten 10 ke hits follow.
-.param q_low=384a q_large=1602a t_iso=0.3u t_low=1u t_large=3.5u spacing=250n hits=10
-.param vth_fraction={500/2400} t_count=0.9u t_recount={t_large - 50n}
+* the rest level. Five 2400 e hits follow, the counter is cleared, and five 10 ke hits follow.
+* On a loaded machine ten of each took 144 to 151 CPU-seconds a corner with steps of up to 2 ns,
+* and six took up to 121 s at ff_hot, where each 10 ke hit fires twice, with steps of up to 3 ns,
+* which moved sh's largest excursion by 2 % and no count.
+.param q_low=384a q_large=1602a t_iso=0.3u t_low=0.7u t_large=2u spacing=250n hits=5
+.param vth_fraction={500/2400} t_count=0.65u t_recount={t_large - 50n}
 Iiso 0 in pulse(0 {q_low/5n} {t_iso} 1n 1n 4n 1 1)
 Ilow 0 in pulse(0 {q_low/5n} {t_low} 1n 1n 4n {spacing} {hits})
 Ilarge 0 in pulse(0 {q_large/5n} {t_large} 1n 1n 4n {spacing} {hits})
@@ -21,13 +24,13 @@ Vinj inj 0 0
 .control
 save v(amp) v(sh) v(hit) v(fired) v(dis_ctl) v(vth) v(vdd)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 0.5n 6u 0 2n
+tran 0.5n 3.25u 0 3n
 
 * gain and threshold
 meas tran rest find v(sh) at=0.28u
 meas tran iso_peak max v(sh) from=0.3u to=0.5u
 let volts_per_e = (iso_peak - rest) / 2400
-meas tran vth_low find v(vth) at=0.95u
+meas tran vth_low find v(vth) at=0.68u
 let threshold_e = (vth_low - rest) / volts_per_e
 
 * sh after each discharge
@@ -37,10 +40,10 @@ let after_discharge_e = 0
 let undershoot_e = 0
 let large_peak_e = 0
 let k = 0
-while k lt 20
-  let t0 = 1u + k * 250n
-  if k ge 10
-    let t0 = 3.5u + (k - 10) * 250n
+while k lt 10
+  let t0 = 0.7u + k * 250n
+  if k ge 5
+    let t0 = 2u + (k - 5) * 250n
   end
   let t1 = t0 + 249n
   meas tran t_end when v(dis_ctl)=$&half fall=1 from=$&t0
@@ -55,7 +58,7 @@ while k lt 20
   if below gt undershoot_e
     let undershoot_e = below
   end
-  if k ge 10
+  if k ge 5
     let height = (peak - rest) / volts_per_e
     if height gt large_peak_e
       let large_peak_e = height
@@ -75,7 +78,7 @@ foreach bit count0 count1 count2 count3 count4 count5 count6 count7 count8 count
   let $bit = interpolate({$waveforms}.v($bit))
 end
 wrdata counter_large.txt count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
-let time[1] = 3.44u
+let time[1] = 1.94u
 foreach bit count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
   let $bit = interpolate({$waveforms}.v($bit))
 end

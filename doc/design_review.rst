@@ -180,3 +180,92 @@ and sequencer work that followed it.
      - ``tests/test_counter.py``, which also runs the benches' shared readout lines in ngspice,
        and the four benches at tt (``signoff sim``, mismatch with 10 samples), which count 20, 20,
        4 of 4 and 5 as before
+
+Fourth review: range and count rate
+-----------------------------------
+
+The fourth review ran the signed-off channel away from its one sign-off point, at a threshold just
+above the noise, with large hits and at random arrival times. D1 to D6 are its findings; V1 to V4
+are the findings on the plan of that work, made before it started (Review of the range and
+drawn-channel work, in the shared design review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the threshold about 435 e above rest, 20 hits of 2400 e at 250 ns counted 21 at
+       ff_hot, and 20 hits of 8 ke counted 35: each discharge left a bump on sh that fired the
+       latch again. In the range bench, ten 10 ke hits count 20 at ff_hot and sh rises 404 / 179 /
+       1394 e above rest after the discharge at tt / ss_cold / ff_hot.
+     - blocker
+     - Not mended. Three redesigns of the discharge were drawn and run: the Krummenacher's
+       reference slaved to the discharge pair, an always-on pair with a mirror steered onto the
+       input by a low-swing switch, and the same with a fixed half-tail sink. The last counted every
+       hit once at tt and ff_hot (sh 128 and 150 e above rest) and each 2400 e hit twice at
+       ss_cold, so none went in. The design failures (Range and discharge landing) give each
+       attempt and why it failed.
+     - range bench, rows ``count_low_threshold`` (met), ``count_large_hit`` and
+       ``after_discharge_e`` (both open)
+   * - D2
+     - The discharge lands amp off the Krummenacher's balance: the train bench's baseline shift
+       is -8.8 / -5.6 / -28 mV at tt / ss_cold / ff_hot and -29.7 mV at the ff_hot_wcs crossing.
+     - major
+     - Not mended, with D1. The cascode that gives the Krummenacher's sink stack the Vds of its
+       diode stacks took the Krummenacher's own ff_hot offset from 24 mV to 0.6 mV on the
+       schematic, but went in only with the redesigns above.
+     - train bench, row ``baseline_shift``; mismatch bench, row ``baseline_shift_mismatch``
+       (both open); the crossings' open item
+   * - D4
+     - The 125 ns train at ss_cold counts 14 of 20.
+     - minor
+     - Not tried: the fix was to follow the bump's removal, which did not land.
+     - train125 bench, stretch row ``count_125ns_corners`` (open)
+   * - D5
+     - ``latch_probe`` lived in ``benches/trim.py``, and ``model/`` and ``calib/`` imported it
+       from there; ``measure/scan.py`` imported ``model/spice.py``.
+     - minor
+     - Probe naming moved to ``measure/netlist.py``, which fails on a netlist with no latch node
+       or with both forms; the trim code choice stays in ``benches/trim.py``, and
+       ``measure/scan.py`` reads the noise figures through ``measure/spicelog.py``.
+     - ``tests/test_netlist.py``, ``tests/test_trim.py``
+   * - D6
+     - The S-curve fit refused a clean 12-point scan at steps near one sigma with 50 trials,
+       because its reweighting did not settle.
+     - minor
+     - A fit whose reweighting does not settle goes to the maximum of the likelihood that the
+       reweighting solves. Fourteen generated coarse scans were added; two, with only two points
+       in the transition, are still refused and stay in as listed misses.
+     - ``tests/test_scurve.py`` (``tests/cases/scurves/``)
+   * - V1
+     - A count-rate row of at least 70 % counted at 4 Mcps would compare one seeded train with a
+       mean, and the seed, not the circuit, would decide it.
+     - major
+     - The rate bench counts the same 40 seeded arrivals with an ideal non-paralysable counter of
+       125 ns, and the row is the channel's counts less the ideal counts.
+     - rate bench, rows ``rate_margin`` and ``rate_spurious``
+   * - V2
+     - A slower channel meets the range rows: a longer shaper reset cut the bump but lost the
+       125 ns pair at ss_cold.
+     - major
+     - The circuit was not changed, so no spacing of ``make pairs`` moved. A change to the
+       discharge or the shaper's reset must be followed by ``make pairs``.
+     - ``make pairs`` (its table in the datasheet), stretch rows ``count_125ns`` and
+       ``count_125ns_corners``
+   * - V3
+     - Transient runs are noiseless, so a 250 e bump passes the 500 e count rows while noise at
+       ff_hot would fire the latch again after about 1 % of hits.
+     - major
+     - The excursion of sh above rest after every hit, 2400 e and 10 ke, is held to 100 e.
+     - range bench, row ``after_discharge_e`` (open)
+   * - V4
+     - Two independent pairs differ by about 7 mV sigma from pixel to pixel, so a size change that
+       cancels the nominal offset still shifts each pixel's baseline.
+     - major
+     - The 5 mV bound holds in each of the 10 ff_hot mismatch samples.
+     - mismatch bench, row ``baseline_shift_mismatch`` (open)

@@ -37,7 +37,9 @@ trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passi
 gain. The run on f97b699 ended `SIGNOFF PASS` for both configurations and took 982 s on 8 cores.
 The rate bench came later, and its two rows come from its own runs on commit 614d722
 (`signoff sim signoff/thalpix.toml rate --corner tt`, and the same at ss_cold and ff_hot), not from
-`make check`.
+`make check`. The range bench's three rows come from its own runs at the three corners on the
+commit that gave it five hits of each charge, and the two baseline rows from the train and
+mismatch benches' runs on f450da9; the circuit is the same in all of these runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -49,6 +51,11 @@ The rate bench came later, and its two rows come from its own runs on commit 614
 | Test mode, injections less counts | 0 | 0 | 0 | 0 | testmode |
 | 40 Poisson hits at 4 Mcps, counts less an ideal 125 ns counter's | 0 min | 0 | 0 | +6 | rate |
 | Fired edges with no hit in the 60 ns before, same train | 0 | 0 | 0 | 0 | rate |
+| 5 hits of 2400 e at 250 ns, threshold 500 e above rest, counted | 5 | 5 | 5 | 5 | range |
+| 5 hits of 10 ke, same threshold, counted (open) | 5 | 5 | 5 | 10 | range |
+| sh above rest after each discharge (e, open) | 100 max | 407 | 174 | 1391 | range |
+| amp's shift after a discharge (mV, open) | 5 max either way | -8.8 | -5.6 | -28 | train |
+| The same in 10 mismatch samples at ff_hot (mV, open) | 5 max either way | | | -54 to +24 | mismatch |
 | CSA loop phase margin (deg) | 55 min | 92.8 | 93.3 | 93.6 | loop |
 | CSA loop margin, discharge on (deg) | 55 min | 64.3 | 71.3 | 58.8 | loop |
 | Shaper loop margin (deg) | 55 min | 99.7 | 86.5 | 75.9 | loop |
@@ -74,11 +81,17 @@ CPU times depend on how busy the machine is. In that run the train took up to 18
 model bench 52 and the scan bench 111, so the train and one mismatch sample were over the budgets of
 3 minutes a run and 1 minute a sample. In the run before it, on commit 614469a with the same figures,
 the largest were 164, 135, 54, 49, 48 and 108 CPU-seconds, all within budget. The rate bench took
-127, 134 and 146 CPU-seconds at tt, ss_cold and ff_hot in its own runs, three at a time. The logic
+127, 134 and 146 CPU-seconds at tt, ss_cold and ff_hot in its own runs, three at a time, and the
+range bench 68, 67 and 88. The logic
 flow takes about 5.5 CPU-minutes on its own.
 
 `signoff/pending` lists what is still open: one crossing, where fast transistors at 1.32 V and 70 C
-with slow passives give a peak deviation of 6.25 % in the 250 ns train (`doc/crossings.md`).
+with slow passives give a peak deviation of 6.25 % in the 250 ns train (`doc/crossings.md`), and the
+four rows marked open above. At a threshold just above the noise the discharge fires the latch a
+second time after each 10 ke hit at ff_hot, and it lands amp off the Krummenacher's balance at
+every corner. Three redesigns of the discharge were drawn and run, and none counted every hit once
+at all three corners; the design failures (`doc/failures.md`, Range and discharge landing) give
+each one and why it failed.
 
 ## S-curves
 
@@ -253,6 +266,32 @@ the charge) puts most of that back, because the ENC is the width over that gain.
 72.8 e from .noise, and 136.21 +- 0.04 mV against a noiseless trip of 136.12 mV.
 
 ![Threshold scan of the model at tt](doc/plots/scurve_tt.png)
+
+## Range
+
+A tester or a beamline runs the channel from a threshold just above the noise, and with photons
+from a few keV to a few tens of keV. The `range` bench sets the threshold 500 e above rest from the
+gain of one isolated 2400 e hit at 0.3 us (5.7 sigma of the 88 e ENC at ff_hot), clears the counter
+at 0.65 us, and sends five 2400 e hits at 250 ns from 0.7 us. It clears the counter again at
+1.95 us, reads the first count 10 ns before that, and sends five 10 ke hits at 250 ns from 2 us.
+After every hit it takes sh's largest excursion above and below rest from the end of the discharge
+pulse to 1 ns before the next hit, in electrons at that corner's gain.
+
+| Corner | Threshold (e) | 2400 e counted | 10 ke counted | Above rest after a discharge (e) | Below rest (e) | CPU-seconds |
+|---|---|---|---|---|---|---|
+| tt | 501 | 5 of 5 | 5 of 5 | 407 | 390 | 68 |
+| ss_cold | 502 | 5 of 5 | 5 of 5 | 174 | 1526 | 67 |
+| ff_hot | 500 | 5 of 5 | 10 of 5 | 1391 | 315 | 88 |
+
+These come from `signoff sim signoff/thalpix.toml range` at each corner, on the extracted core with
+the schematic shaper, discriminator and trim DAC, three runs at a time beside other runs. At
+ff_hot every 10 ke hit fires the latch a second time: as the discharge ends amp is kicked, and it
+then returns slowly from the discharge pair's balance to the Krummenacher's, 28 mV away at ff_hot,
+so the shaper makes a bump that crosses the threshold once the latch has cleared. The rows
+`count_large_hit`, `after_discharge_e` (at most 100 e, so that noise at ff_hot fires the latch again
+after well under 1 % of hits) and the two baseline rows stay open. The bench steps by at most 3 ns;
+with 2 ns and six hits of each the figures moved by 2 % and no count changed, and ff_hot took
+129 CPU-seconds.
 
 ## Count rate
 

@@ -74,9 +74,14 @@ The logic block `thalpix_logic` is one SystemVerilog module (`rtl/thalpix_logic.
 | Sensor capacitance | | 100 | | fF |
 | Krummenacher current in the pixel | | 2 | | nA |
 | clk | | 10 | | MHz |
+| Threshold above the rest level (range bench) | 500 | | | e |
+| Photon charge (range bench) | 2400 | | 10000 | e |
 
 The sign-off corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives) and ff_hot
-(ff, 1.32 V, 70 C, fast passives). Bias lines come from diode-connected devices of a column
+(ff, 1.32 V, 70 C, fast passives). The range bench tries the channel at the lowest threshold in the
+table, 500 e above rest (5.7 sigma of the 88 e ENC at ff_hot), with hits of 2400 e (about 9 keV in
+silicon) and of 10 ke (about 36 keV). At that threshold 10 ke hits are counted twice at ff_hot,
+which the range rows below record as open. Bias lines come from diode-connected devices of a column
 periphery fed by bench currents, so the pixel's own supply current is its power.
 
 ## Specification rows
@@ -125,6 +130,22 @@ Stretch rows gate nothing.
 | count_125ns_corners (stretch) | 20 | counts |  | 14 | 20 | extracted |
 | thr_spread_after_0c (stretch) | at most 40 | e rms | 5.812 |  |  | extracted |
 | thr_spread_after_70c (stretch) | at most 40 | e rms | 6.328 |  |  | extracted |
+
+Seven rows came after that run, with the range and rate benches. Their figures come from the
+benches' own runs at each corner (`signoff sim signoff/thalpix.toml range`, on the commit that gave
+the bench five hits of each charge; `signoff sim signoff/thalpix.toml rate` on 614d722) and, for
+the two baseline rows, from the train and mismatch benches' runs on f450da9; the circuit is the
+same in all of them. Four are open (`signoff/pending`).
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| count_low_threshold | 5 | counts | 5 | 5 | 5 | extracted |
+| count_large_hit (open) | 5 | counts | 5 | 5 | 10 | extracted |
+| after_discharge_e (open) | at most 100 | e | 406.8 | 173.8 | 1391 | extracted |
+| baseline_shift (open) | -5 to 5 | mV | -8.8 | -5.6 | -28 | extracted |
+| baseline_shift_mismatch (open) | -5 to 5 | mV |  |  | -54 to +24 | extracted |
+| rate_margin | at least 0 | counts | 0 | 0 | 6 | extracted |
+| rate_spurious | 0 | edges | 0 | 0 | 0 | extracted |
 
 The drawn core has its own configuration, `signoff/core.toml`, with DRC 0 and an LVS match in the
 same run. Its row needs amp's level before a hit to change by 0.5 mV at most from one discharged hit

@@ -274,3 +274,67 @@ that just reaches the threshold trips, and with a largest step of 1 ns the noise
 read 135.80 mV at tt against 136.12 mV with 0.5 ns or 0.25 ns. The scan's own trials barely moved,
 because the noise source's 2 ns draws keep their steps short, so the fitted threshold lay 0.24 %
 away from a trip that was itself off. Every model run of the bench now keeps to 0.5 ns.
+
+## Range and discharge landing
+
+Figures in this part are from the range, residue and train benches (`signoff sim
+signoff/thalpix.toml range`, `signoff sim signoff/core.toml residue`) at the corner named, on the
+extracted core unless a schematic run is named. The range bench then had ten hits of each charge
+and steps of up to 2 ns; it now has five of each and steps of up to 3 ns, to stay under 2
+CPU-minutes a corner. The three redesigns below were drawn and run on
+working copies of `circuit/feedback.spice` and `layout/core.py` that were not kept; the circuit in
+the repository is the one that the specification was signed off on.
+
+**The discharge fires the latch again at a low threshold.** With the threshold 500 e above rest,
+ten 10 ke hits at 250 ns count 20 at ff_hot, and sh rises 404 / 179 / 1394 e above rest after the
+discharge pulse at tt / ss_cold / ff_hot. Three causes add up: the shaper's reset switch puts
+charge on the shaper's summing node as it opens (16 mV on sh at tt with a still input, in a shaper
+run alone), amp is kicked as the discharge ends, and amp then returns slowly from the discharge
+pair's balance to the Krummenacher's, which at ff_hot lies 24 mV off because the Krummenacher's
+1 nA diode stacks run below saturation there. Not mended: rows `count_large_hit`,
+`after_discharge_e`, `baseline_shift` and `baseline_shift_mismatch` stay open with the attempts
+below.
+
+**First attempt: the Krummenacher's reference slaved to the discharge pair.** An OTA held the
+Krummenacher pair's reference gate where the always-on discharge pair, with its output held
+isolated, balanced, so both pairs would land amp at one point. On the schematic sh stayed 2 to
+120 e above rest after the discharge at tt and ss_cold. It failed because the isolated output node
+swung before each discharge and put its charge on the input as the pulse started, the OTA
+carried a memory of each hit on its own bias, the operating point converged only with a nodeset
+on the new reference, and on the extracted core the slaved loop rang.
+
+**Second attempt: an always-on discharge OTA steered onto the input.** The discharge pair ran all
+the time into an NMOS mirror, and a low-swing NMOS switch (its gate raised only to a diode level a
+threshold above the input) joined its output to the input during the pulse, with a keeper
+holding the output on the mirror's diode while idle, a half-size dummy on the input, and a
+cascode that gave the Krummenacher's sink the Vds of its diode stacks (the Krummenacher then
+balanced within 0.6 mV of vref at all three corners on the schematic). On the schematic sh stayed
+124 / 157 / 143 e above rest at tt / ff_hot / ss_cold. Drawn, it counted 13 and 11 of 10 at tt:
+the switch driver's supply, a diode fed by 0.1 uA, sagged by 100 mV when the driver charged the
+gate and the 7 fF between the gate and its inverted drive, the keeper's edge kicked the mirror's
+gate by 80 mV, and the mirror's pole, about 8 ns on the drawn node, sat inside the loop, so amp
+rang 20 to 30 mV about its rest through the pulse.
+
+**Third attempt: the same steering with a fixed half-tail sink.** The mirror gave way to a sink of
+half the tail from a unit diode, so the discharge pair became a Krummenacher pair at fifty times
+the current, the keeper held the output on a diode near the input level, the switch level came
+from five tail units, the keeper's gate came from a full-swing copy of the switch's drive (on the
+low-swing gate itself the NOR's PMOS stayed on and the keeper closed before the switch opened),
+and the switch gates kept four tracks from every loud net. In one variant (a 0.2 uA tail and a
+replica of the pair holding the sink copy's drain at the tail's level), the pair held on landed
+amp 3.0 / 2.9 / 3.8 mV from the Krummenacher's balance at tt / ss_cold / ff_hot. In the range bench it
+counted every hit once at tt and ff_hot with sh 128 and 150 e above rest after the discharge, but
+at ss_cold each 2400 e hit counted twice (20): the switch, in weak inversion, and the output node
+made a pole of about 9 ns (a hand estimate from the drawn node's capacitance) that left amp 22 mV
+past its rest in mid-pulse, and the switch's edge at the end left 8 mV on amp. A second dummy on
+the output node, a switch level 25 mV higher and a pair a third as wide each kept ss_cold at 20
+counts, and amp's level after the discharge (the residue bench's baseline shift at tt) moved
+between -22 and +26 mV from one variant to the next, because the charge that the switch and its
+couplings leave on the input as the pulse ends, about 0.1 fC, is as large as the 100 e row allows
+on sh in total.
+
+**The shaper's reset dummy alone does not close the range.** A half-size dummy switch on the
+shaper's summing node, driven the other way, took the shaper's own release bump from 16 to 28 mV
+down to 0 to 2 mV in a shaper run alone. With the original discharge and the Krummenacher cascode,
+on the schematic, sh still rose 533 / 394 / 889 e above rest at tt / ss_cold / ff_hot and ten
+10 ke hits counted 20 at ff_hot, so neither change went in on its own.
