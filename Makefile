@@ -124,6 +124,9 @@ RATE_TRAIN_4   := --hits 125 --seed 4000
 RATE_TRAIN_6   := --hits 135 --seed 6000
 RATE_TRAIN_8   := --hits 140 --seed 8000
 RATE_TRAIN_10  := --hits 140 --seed 10000
+# The record's trains run at the other benches' largest step: at 4 ns, the rate bench's, a
+# discharge stopped one of the 21 runs with a time step too small, and at 3 ns three.
+RATE_STEP_NS  := 2
 RATE_COMMAND  := make rate$(if $(filter command line,$(origin RATE_CORNERS)), RATE_CORNERS='$(RATE_CORNERS)')$(if $(filter command line,$(origin RATES)), RATES='$(RATES)')
 
 .PHONY: rate rate-trains rate-runs
@@ -138,7 +141,7 @@ rate: cosim gds
 rate-trains: $(foreach rate,$(RATES),$(RATE_DIR)/trains/rate_$(rate).spice)
 
 $(RATE_DIR)/trains/rate_%.spice: benches/arrivals.py benches/rate.spice
-	$(PYTHON) benches/arrivals.py --rate-mcps $* $(RATE_TRAIN_$*) --deck benches/rate.spice --output $@
+	$(PYTHON) benches/arrivals.py --rate-mcps $* $(RATE_TRAIN_$*) --deck benches/rate.spice --max-step-ns $(RATE_STEP_NS) --output $@
 
 rate-runs: $(foreach corner,$(RATE_CORNERS),$(foreach rate,$(RATES),$(RATE_DIR)/runs/$(corner)/$(rate).log))
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ARRIVALS_INCLUDE = ".include rate_arrivals.spice"
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.I)
+MAX_STEP = re.compile(r"^\.csparam\s+max_step=\S+\s*$", re.I)
 
 
 class ArrivalError(ValueError):
@@ -49,12 +50,20 @@ def train_lines(rate, hits, seed, start, command):
     return lines
 
 
-def record_deck(template, train, output, title):
+def record_deck(template, train, output, title, max_step_ns=None):
     """The template deck with the train's notes below its title, the train in place of its arrivals
-    include, and its other includes pointed back at the template's folder from the output's."""
+    include, its other includes pointed back at the template's folder from the output's, and with
+    max_step_ns, its largest time step in place of the template's."""
     lines = template.read_text().splitlines()
     if lines.count(ARRIVALS_INCLUDE) != 1:
         raise ArrivalError(f"{template}: expected the line '{ARRIVALS_INCLUDE}' once")
+    if max_step_ns is not None:
+        if not (math.isfinite(max_step_ns) and max_step_ns > 0):
+            raise ArrivalError(f"the largest time step must be positive, got {max_step_ns} ns")
+        steps = [index for index, line in enumerate(lines) if MAX_STEP.match(line)]
+        if len(steps) != 1:
+            raise ArrivalError(f"{template}: expected one line '.csparam max_step=...', found {len(steps)}")
+        lines[steps[0]] = f".csparam max_step={max_step_ns * 1e-9:g}"
     back = os.path.relpath(template.resolve().parent, output.resolve().parent)
     deck = [title] + [line for line in train if line.startswith("*")]
     for line in lines[1:]:
@@ -74,17 +83,21 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--start-us", type=float, default=1.0, help="start of the window in us")
     parser.add_argument("--deck", help="write this deck with the train in place of its arrivals include")
+    parser.add_argument("--max-step-ns", type=float, help="with --deck, the deck's largest time step")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
     command = (f"python3 benches/arrivals.py --rate-mcps {args.rate_mcps:g} --hits {args.hits} --seed {args.seed}"
-               f" --start-us {args.start_us:g}" + (f" --deck {args.deck}" if args.deck else "") + f" --output {args.output}")
+               f" --start-us {args.start_us:g}" + (f" --deck {args.deck}" if args.deck else "")
+               + (f" --max-step-ns {args.max_step_ns:g}" if args.max_step_ns is not None else "") + f" --output {args.output}")
     output = Path(args.output)
     try:
         lines = train_lines(args.rate_mcps * 1e6, args.hits, args.seed, args.start_us * 1e-6, command)
+        if args.max_step_ns is not None and not args.deck:
+            raise ArrivalError("--max-step-ns goes with --deck")
         if args.deck:
             title = f"thalpix rate record: {args.hits} Poisson arrivals of 2400 e at {args.rate_mcps:g} Mcps"
-            lines = record_deck(Path(args.deck), lines, output, title)
+            lines = record_deck(Path(args.deck), lines, output, title, args.max_step_ns)
     except (ArrivalError, OSError) as error:
         sys.exit(f"arrivals: {error}")
     output.parent.mkdir(parents=True, exist_ok=True)

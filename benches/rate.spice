@@ -22,11 +22,14 @@ Vinj inj 0 0
 
 * Between hits the run takes steps of up to 4 ns, not the 2 ns of the other benches. The fired
 * edges then move by 0.3 ns at most and the run takes a quarter less CPU time, which keeps ff_hot
-* under 3 minutes.
+* under 3 minutes. The count-rate record's longer trains run at 2 ns (benches/arrivals.py
+* --max-step-ns): at 4 ns a discharge in one of its 21 runs, and at 3 ns in three, stopped the run
+* with a time step too small.
+.csparam max_step=4e-09
 .control
 save v(sh) v(hit) v(fired) v(vdd)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-tran 0.5n $&t_stop 0 4n
+tran 0.5n $&t_stop 0 $&max_step
 
 * counter bits
 * Only the times that measure/counter.py reads go to the file: 8 ns, before the counter's reset

@@ -86,3 +86,45 @@ def test_record_deck_needs_the_arrivals_include(tmp_path):
         arrivals.main(["--rate-mcps", "2", "--hits", "3", "--seed", "1", "--deck", str(template),
                        "--output", str(tmp_path / "out.spice")])
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_record_deck_takes_its_own_largest_step(tmp_path):
+    output = tmp_path / "rate_2.spice"
+    arrivals.main(["--rate-mcps", "2", "--hits", "5", "--seed", "2000", "--deck", str(ROOT / "benches" / "rate.spice"),
+                   "--max-step-ns", "2", "--output", str(output)])
+    lines = output.read_text().splitlines()
+    assert [line for line in lines if line.startswith(".csparam max_step")] == [".csparam max_step=2e-09"]
+    assert "tran 0.5n $&t_stop 0 $&max_step" in lines
+    assert any("--max-step-ns 2 " in line for line in lines if line.startswith("*   python3"))
+
+
+def test_record_deck_keeps_the_bench_step_without_the_option(tmp_path):
+    output = tmp_path / "rate_2.spice"
+    arrivals.main(["--rate-mcps", "2", "--hits", "5", "--seed", "2000", "--deck", str(ROOT / "benches" / "rate.spice"),
+                   "--output", str(output)])
+    assert ".csparam max_step=4e-09" in output.read_text().splitlines()
+
+
+@pytest.mark.parametrize("step, message", [("0", "positive"), ("-2", "positive"), ("nan", "positive")])
+def test_bad_step_is_refused(tmp_path, step, message):
+    with pytest.raises(SystemExit, match=message):
+        arrivals.main(["--rate-mcps", "2", "--hits", "5", "--seed", "1", "--deck", str(ROOT / "benches" / "rate.spice"),
+                       "--max-step-ns", step, "--output", str(tmp_path / "out.spice")])
+
+
+def test_step_without_a_deck_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="goes with --deck"):
+        arrivals.main(["--rate-mcps", "2", "--hits", "5", "--seed", "1", "--max-step-ns", "2",
+                       "--output", str(tmp_path / "out.spice")])
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_deck_without_one_step_line_is_refused(tmp_path, count):
+    template = tmp_path / "rate.spice"
+    lines = (ROOT / "benches" / "rate.spice").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith(".csparam max_step")]
+    lines[1:1] = [".csparam max_step=4e-09"] * count
+    template.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match=f"found {count}"):
+        arrivals.main(["--rate-mcps", "2", "--hits", "5", "--seed", "1", "--deck", str(template),
+                       "--max-step-ns", "2", "--output", str(tmp_path / "out.spice")])

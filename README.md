@@ -35,10 +35,10 @@ gave every other figure unchanged. Both are on the extracted core with the shape
 trim DAC on the schematic, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot
 (1.32 V, 70 C, fast passives). ENC is an estimate from .noise at the shaper output over the charge
 gain. The run on f97b699 ended `SIGNOFF PASS` for both configurations and took 982 s on 8 cores.
-The rate bench came later, and its two rows come from its own runs on commit 614d722
-(`signoff sim signoff/thalpix.toml rate --corner tt`, and the same at ss_cold and ff_hot), not from
-`make check`. The range bench's three rows come from its own runs at the three corners on the
-commit that gave it five hits of each charge, and the two baseline rows from the train and
+The rate bench came later, and its two rows come from its own runs
+(`signoff sim signoff/thalpix.toml rate --corner tt`, and the same at ss_cold and ff_hot) on commit
+614d722, not from `make check`. The range bench's three rows come from its
+own runs at the three corners on commit b0bbeab, and the two baseline rows from the train and
 mismatch benches' runs on f450da9; the circuit is the same in all of these runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -85,7 +85,10 @@ the largest were 164, 135, 54, 49, 48 and 108 CPU-seconds, all within budget. Th
 range bench 68, 67 and 88. The logic
 flow takes about 5.5 CPU-minutes on its own.
 
-`signoff/pending` lists what is still open: one crossing, where fast transistors at 1.32 V and 70 C
+With the range rows the channel's configuration no longer ends `SIGNOFF PASS`: four of its rows
+fail and stand in `signoff/pending`, so `signoff run signoff/thalpix.toml` ends `SIGNOFF OPEN`, and
+the channel is not signed off at a threshold 500 e above rest. `signoff/pending` lists what is
+still open: one crossing, where fast transistors at 1.32 V and 70 C
 with slow passives give a peak deviation of 6.25 % in the 250 ns train (`doc/crossings.md`), and the
 four rows marked open above. At a threshold just above the noise the discharge fires the latch a
 second time after each 10 ke hit at ff_hot, and it lands amp off the Krummenacher's balance at
@@ -283,9 +286,9 @@ pulse to 1 ns before the next hit, in electrons at that corner's gain.
 | ss_cold | 502 | 5 of 5 | 5 of 5 | 174 | 1526 | 67 |
 | ff_hot | 500 | 5 of 5 | 10 of 5 | 1391 | 315 | 88 |
 
-These come from `signoff sim signoff/thalpix.toml range` at each corner, on the extracted core with
-the schematic shaper, discriminator and trim DAC, three runs at a time beside other runs. At
-ff_hot every 10 ke hit fires the latch a second time: as the discharge ends amp is kicked, and it
+These come from `signoff sim signoff/thalpix.toml range` at each corner on commit b0bbeab, on the
+extracted core with the schematic shaper, discriminator and trim DAC, three runs at a time beside
+other runs. At ff_hot every 10 ke hit fires the latch a second time: as the discharge ends amp is kicked, and it
 then returns slowly from the discharge pair's balance to the Krummenacher's, 28 mV away at ff_hot,
 so the shaper makes a bump that crosses the threshold once the latch has cleared. The rows
 `count_large_hit`, `after_discharge_e` (at most 100 e, so that noise at ff_hot fires the latch again
@@ -320,7 +323,8 @@ mean rate, so the rows compare the two counts rather than expect a fraction of t
 | ff_hot | 40 | 27 | 33 | +6 | 0 | 146 |
 
 These come from the runs on commit 614d722 named above, on the extracted core with the shaper,
-discriminator and trim DAC on the schematic. The 40 hits fall within 8.38 us, which is 4.77 Mcps.
+discriminator and trim DAC on the schematic. Runs with steps of up to 3 ns instead of 4 gave the
+same counts in 140 / 132 / 159 CPU-seconds. The 40 hits fall within 8.38 us, which is 4.77 Mcps.
 At tt and ss_cold the channel counts exactly the hits that the ideal counter counts. At ff_hot it
 counts six more. Each of those six `fired` edges came 99.5 to 108 ns after the edge before it and
 23 to 33 ns after a hit that the ideal counter drops. At ff_hot the fire latch is therefore ready
@@ -331,7 +335,9 @@ cannot tell a second firing of the discharge from a real hit when a hit happens 
 
 The bench steps by at most 4 ns between hits, not 2 ns as the other benches do. At 2 ns the same
 runs took 173, 173 and 192 CPU-seconds, which put ff_hot over 3 minutes, and gave the same counts,
-with every edge within 0.3 ns.
+with every edge within 0.3 ns. The count-rate record's longer trains step by at most 2 ns: at 4 ns
+a discharge stopped one of its 21 runs (ss_cold, 6 Mcps) with a time step too small, and at 3 ns
+three others (tt at 0.5, 2 and 10 Mcps), so a larger step is not safe over hundreds of hits.
 
 `make rate` takes the count-rate curve outside CI. For each rate, `benches/arrivals.py` draws a
 train with the rate in kcps as its seed and writes it into its own copy of the rate bench's deck in

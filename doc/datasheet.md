@@ -132,10 +132,10 @@ Stretch rows gate nothing.
 | thr_spread_after_70c (stretch) | at most 40 | e rms | 6.328 |  |  | extracted |
 
 Seven rows came after that run, with the range and rate benches. Their figures come from the
-benches' own runs at each corner (`signoff sim signoff/thalpix.toml range`, on the commit that gave
-the bench five hits of each charge; `signoff sim signoff/thalpix.toml rate` on 614d722) and, for
-the two baseline rows, from the train and mismatch benches' runs on f450da9; the circuit is the
-same in all of them. Four are open (`signoff/pending`).
+benches' own runs at each corner (`signoff sim signoff/thalpix.toml range` on commit b0bbeab, and
+`signoff sim signoff/thalpix.toml rate` on 614d722) and, for the two baseline rows,
+from the train and mismatch benches' runs on f450da9; the circuit is the same in all of them. Four
+are open (`signoff/pending`).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
