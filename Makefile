@@ -124,33 +124,38 @@ RATE_TRAIN_4   := --hits 125 --seed 4000
 RATE_TRAIN_6   := --hits 135 --seed 6000
 RATE_TRAIN_8   := --hits 140 --seed 8000
 RATE_TRAIN_10  := --hits 140 --seed 10000
-# The record's trains run at the other benches' largest step: at 4 ns, the rate bench's, a
-# discharge stopped one of the 21 runs with a time step too small, and at 3 ns three.
-RATE_STEP_NS  := 2
+# Each run steps by at most 4 ns, as the rate bench does. Over a hundred hits and more a discharge
+# now and then stops a run with a time step too small, at some step and not at another: at 4 ns
+# one of the 21 runs stopped, at 3 ns three others and at 2 ns two others. A run that stops so is
+# run again at the next step of RATE_STEPS_NS, and the table names the step of each run.
+RATE_STEPS_NS := 4 3 2
 RATE_COMMAND  := make rate$(if $(filter command line,$(origin RATE_CORNERS)), RATE_CORNERS='$(RATE_CORNERS)')$(if $(filter command line,$(origin RATES)), RATES='$(RATES)')
 
-.PHONY: rate rate-trains rate-runs
+.PHONY: rate rate-runs
 
 rate: cosim gds
 	rm -rf $(RATE_DIR)
-	$(MAKE) --no-print-directory rate-trains
 	$(MAKE) --no-print-directory -j3 rate-runs
 	$(PYTHON) measure/rate.py table $(RATE_DIR)/runs --corners $(RATE_CORNERS) --rates $(RATES) --command "$(RATE_COMMAND)" \
 	  --output doc/rate.md --plot doc/plots/count_rate.png
 
-rate-trains: $(foreach rate,$(RATES),$(RATE_DIR)/trains/rate_$(rate).spice)
-
-$(RATE_DIR)/trains/rate_%.spice: benches/arrivals.py benches/rate.spice
-	$(PYTHON) benches/arrivals.py --rate-mcps $* $(RATE_TRAIN_$*) --deck benches/rate.spice --max-step-ns $(RATE_STEP_NS) --output $@
-
 rate-runs: $(foreach corner,$(RATE_CORNERS),$(foreach rate,$(RATES),$(RATE_DIR)/runs/$(corner)/$(rate).log))
 
 $(RATE_DIR)/runs/%.log:
-	mkdir -p $(@D)
+	mkdir -p $(@D) $(RATE_DIR)/steps
 	corner=$(patsubst %/,%,$(dir $*)); rate=$(notdir $*); \
-	$(SIGNOFF) sim $(RECORDS_CONFIG) rate_curve --corner $$corner -j 1 -D train=$(RATE_DIR)/trains/rate_$$rate.spice \
-	  --out $(RATE_DIR)/runs/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
-	mv $@.part $@
+	for step in $(RATE_STEPS_NS); do \
+	  deck=$(RATE_DIR)/steps/$${corner}_rate_$${rate}_$${step}ns.spice; \
+	  $(PYTHON) benches/arrivals.py --rate-mcps $$rate $(RATE_TRAIN_$(notdir $*)) --deck benches/rate.spice \
+	    --max-step-ns $$step --output $$deck || exit 1; \
+	  if $(SIGNOFF) sim $(RECORDS_CONFIG) rate_curve --corner $$corner -j 1 -D train=$$deck \
+	    --out $(RATE_DIR)/runs/$* > $@.part 2>&1; then \
+	    echo $$step > $(RATE_DIR)/runs/$*/step_ns; mv $@.part $@; exit 0; \
+	  fi; \
+	  grep -q "Timestep too small" $@.part || { cat $@.part; exit 1; }; \
+	  mv $@.part $@.$${step}ns; echo "$*: time step too small at $$step ns"; \
+	done; \
+	cat $@.$${step}ns; exit 1
 
 # Long threshold scan of the model at tt, its table and its plot for the datasheet
 SCURVE_DIR := $(BUILD)/scurve

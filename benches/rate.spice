@@ -22,9 +22,8 @@ Vinj inj 0 0
 
 * Between hits the run takes steps of up to 4 ns, not the 2 ns of the other benches. The fired
 * edges then move by 0.3 ns at most and the run takes a quarter less CPU time, which keeps ff_hot
-* under 3 minutes. The count-rate record's longer trains run at 2 ns (benches/arrivals.py
-* --max-step-ns): at 4 ns a discharge in one of its 21 runs, and at 3 ns in three, stopped the run
-* with a time step too small.
+* under 3 minutes. benches/arrivals.py --max-step-ns sets another step in a copy of this deck,
+* which make rate uses for a run of the count-rate record that stops with a time step too small.
 .csparam max_step=4e-09
 .control
 save v(sh) v(hit) v(fired) v(vdd)

@@ -170,13 +170,24 @@ RUN_FIGURES = ["hits", "ideal_count", "count", "rate_spurious", "window_us", "cp
 
 
 def read_run(folder, corner, rate):
+    """A run's figures, and the largest time step it ran at, which make rate writes to step_ns."""
     path = Path(folder) / corner / rate / "spec" / "rate_curve" / corner / "post.log"
     if not path.is_file():
         raise RateError(f"{path}: no such file")
     try:
-        return figures(path.read_text(errors="replace"), RUN_FIGURES)
+        run = figures(path.read_text(errors="replace"), RUN_FIGURES)
     except SpiceLogError as error:
         raise RateError(f"{path}: {error}") from None
+    step = Path(folder) / corner / rate / "step_ns"
+    if not step.is_file():
+        raise RateError(f"{step}: no such file")
+    try:
+        run["step_ns"] = float(step.read_text())
+    except ValueError:
+        raise RateError(f"{step}: not a number of ns") from None
+    if not (math.isfinite(run["step_ns"]) and run["step_ns"] > 0):
+        raise RateError(f"{step}: the step must be positive")
+    return run
 
 
 def record(folder, corners, rates):
@@ -197,6 +208,18 @@ def record(folder, corners, rates):
     # The fits run in Mcps and us.
     fits = {name: {model: fit_dead_time(incoming, counted, model) for model in MODELS} for name, counted in series.items()}
     return runs, trains, series, fits
+
+
+def step_text(corners, rates, runs):
+    """Which largest time step the runs took: the first of make rate's steps, or a smaller one for
+    a run that stopped with a time step too small at the larger ones."""
+    steps = {(corner, rate): runs[corner][rate]["step_ns"] for corner in corners for rate in rates}
+    first = max(steps.values())
+    others = [f"{corner} at {rate} Mcps ({step:g} ns)" for (corner, rate), step in steps.items() if step != first]
+    if not others:
+        return f"Every run stepped by at most {first:g} ns."
+    return (f"The runs stepped by at most {first:g} ns, but these, which stopped with a time step too small at "
+            "the larger steps and were run again: " + ", ".join(others) + ".")
 
 
 def table_text(command, corners, rates, runs, trains, fits):
@@ -228,7 +251,7 @@ def table_text(command, corners, rates, runs, trains, fits):
         (tau_np, rms_np), (tau_p, rms_p) = fitted["non-paralysable"], fitted["paralysable"]
         lines.append(f"| {label} | {1e3 * tau_np:.1f} | {rms_np:.3f} | {1e3 * tau_p:.1f} | {rms_p:.3f} |")
     seconds = [runs[corner][rate]["cpu_s"] for corner in corners for rate in rates]
-    lines += ["", f"The runs took {min(seconds):.0f} to {max(seconds):.0f} CPU-seconds each."]
+    lines += ["", f"The runs took {min(seconds):.0f} to {max(seconds):.0f} CPU-seconds each.", "", step_text(corners, rates, runs)]
     return "\n".join(lines) + "\n"
 
 

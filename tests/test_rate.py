@@ -318,7 +318,7 @@ def test_bad_fit_input_fails(incoming, counted, message):
 
 # record table
 
-def record_folder(tmp_path, corners=("tt", "ff_hot"), rates=("1", "4", "10"), tau=0.11):
+def record_folder(tmp_path, corners=("tt", "ff_hot"), rates=("1", "4", "10"), tau=0.11, steps=None):
     for corner in corners:
         for mcps in rates:
             hits, window = 10 * int(mcps), 10.0
@@ -330,6 +330,7 @@ def record_folder(tmp_path, corners=("tt", "ff_hot"), rates=("1", "4", "10"), ta
             folder.mkdir(parents=True)
             (folder / "post.log").write_text(f"hits = {hits}\nideal_count = {ideal}\ncount = {count}\nrate_margin = {count - ideal}\n"
                                              f"fired_edges = {count}\nrate_spurious = {spurious}\nwindow_us = {window:.4f}\ncpu_s = 95.5\n")
+            (tmp_path / corner / mcps / "step_ns").write_text(f"{(steps or {}).get((corner, mcps), 4)}\n")
     return tmp_path
 
 
@@ -350,10 +351,21 @@ def test_record_table_and_plot(tmp_path):
     assert fits["tt"] == pytest.approx(110, abs=3)
     assert fits["ff_hot"] == pytest.approx(110, abs=3)
     assert (tmp_path / "plots" / "count_rate.png").stat().st_size > 1000
+    assert "Every run stepped by at most 4 ns." in text
+
+
+def test_record_table_names_the_runs_at_a_smaller_step(tmp_path):
+    rate.main(table_args(record_folder(tmp_path, steps={("ff_hot", "4"): 2, ("tt", "10"): 3})))
+    text = (tmp_path / "rate.md").read_text()
+    assert ("The runs stepped by at most 4 ns, but these, which stopped with a time step too small at the larger "
+            "steps and were run again: tt at 10 Mcps (3 ns), ff_hot at 4 Mcps (2 ns).") in text
 
 
 @pytest.mark.parametrize("spoil, message", [
     (lambda folder: (folder / "tt" / "4" / "spec" / "rate_curve" / "tt" / "post.log").unlink(), "no such file"),
+    (lambda folder: (folder / "tt" / "4" / "step_ns").unlink(), "step_ns: no such file"),
+    (lambda folder: (folder / "ff_hot" / "10" / "step_ns").write_text("four\n"), "not a number"),
+    (lambda folder: (folder / "ff_hot" / "10" / "step_ns").write_text("0\n"), "must be positive"),
     (lambda folder: (folder / "tt" / "4" / "spec" / "rate_curve" / "tt" / "post.log").write_text("hits = 40\ncount = many\n"), "printed 0 times|no number"),
     (lambda folder: (folder / "ff_hot" / "1" / "spec" / "rate_curve" / "ff_hot" / "post.log").write_text(
         "hits = 11\nideal_count = 9\ncount = 9\nrate_spurious = 0\nwindow_us = 10.0\ncpu_s = 9\n"), "differs from tt's"),

@@ -335,14 +335,17 @@ cannot tell a second firing of the discharge from a real hit when a hit happens 
 
 The bench steps by at most 4 ns between hits, not 2 ns as the other benches do. At 2 ns the same
 runs took 173, 173 and 192 CPU-seconds, which put ff_hot over 3 minutes, and gave the same counts,
-with every edge within 0.3 ns. The count-rate record's longer trains step by at most 2 ns: at 4 ns
-a discharge stopped one of its 21 runs (ss_cold, 6 Mcps) with a time step too small, and at 3 ns
-three others (tt at 0.5, 2 and 10 Mcps), so a larger step is not safe over hundreds of hits.
+with every edge within 0.3 ns. Over the count-rate record's longer trains a discharge now and then
+stops a run with a time step too small, at one step and not at another: with every run at 4 ns
+one of the 21 stopped (ss_cold, 6 Mcps), at 3 ns three others (tt at 0.5, 2 and 10 Mcps), and at
+2 ns two others (tt at 6 and 8 Mcps). So `make rate` runs a stopped run again at a smaller step.
 
 `make rate` takes the count-rate curve outside CI. For each rate, `benches/arrivals.py` draws a
 train with the rate in kcps as its seed and writes it into its own copy of the rate bench's deck in
-`build/rate/trains`, and `records/thalpix.records.toml` counts it on the extracted core at tt,
-ss_cold and ff_hot, one run for each corner and rate and three at a time. A train's window ends
+`build/rate/steps`, and `records/thalpix.records.toml` counts it on the extracted core at tt,
+ss_cold and ff_hot, one run for each corner and rate and three at a time. A run steps by at most
+4 ns, as the rate bench does; one that stops with a time step too small is run again at 3 ns and
+then at 2 ns, and the table names the step of each run. A train's window ends
 where its next hit would have come, so the hits over the window are an unbiased estimate of the
 incoming rate n, and the count over the window gives the counted rate m. `measure/rate.py table`
 then fits m = n / (1 + n tau) and m = n exp(-n tau) to each corner's points, and to the ideal
