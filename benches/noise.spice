@@ -23,10 +23,14 @@ Vinj inj 0 0
 .nodeset v(xcore.xcontrol.q)=0 v(amp)={vref_level}
 
 .control
-save v(sh)
+save v(sh) v(dis_ctl)
 tran 0.2n 0.6u 0 1n
 meas tran rest find v(sh) at=0.29u
-meas tran peak max v(sh) from=0.3u to=0.5u
+* With the reset open, sh swings above its peak once the discharge pulls amp back, so the peak is
+* taken before the discharge starts, as in the pulse bench, where the discharge starts after the peak.
+meas tran discharge_time when v(dis_ctl)=0.6 rise=1 from=0.3u
+meas tran peak max v(sh) from=0.3u to=$&discharge_time
+meas tran peak_time max_at v(sh) from=0.3u to=$&discharge_time
 let gain_uv_per_e = 1e6 * (peak - rest) / 2400
 let gain_v_per_e = (peak - rest) / 2400
 

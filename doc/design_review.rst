@@ -185,7 +185,7 @@ Fourth review: range and count rate
 -----------------------------------
 
 The fourth review ran the signed-off channel away from its one sign-off point, at a threshold just
-above the noise, with large hits and at random arrival times. D1 to D6 are its findings; V1 to V4
+above the noise, with large hits and at random arrival times. D1 to D7 are its findings; V1 to V4
 are the findings on the plan of that work, made before it started (Review of the range and
 drawn-channel work, in the shared design review).
 
@@ -242,6 +242,12 @@ drawn-channel work, in the shared design review).
        reweighting solves. Fourteen generated coarse scans were added; two, with only two points
        in the transition, are still refused and stay in as listed misses.
      - ``tests/test_scurve.py`` (``tests/cases/scurves/``)
+   * - D7
+     - With the shaper's reset open, the noise bench's peak window spanned the discharge's swing:
+       ENC 62.4 instead of 78.8 e at the ff_hot_wcs crossing.
+     - major
+     - The peak is taken before the discharge starts.
+     - noise bench, ``doc/crossings.md``
    * - V1
      - A count-rate row of at least 70 % counted at 4 Mcps would compare one seeded train with a
        mean, and the seed, not the circuit, would decide it.

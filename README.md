@@ -64,16 +64,19 @@ mismatch benches' runs on f450da9; the circuit is the same in all of these runs.
 | Model's shaper peak against the transistors' (%) | 5 max | 0.18 | 0.72 | 1.56 | model |
 | S-curve fit on the model, ENC error (%) | 10 max | 2.75 | 3.64 | 0.55 | scan |
 | S-curve fit on the model, threshold error (%) | 2 max | 0.05 | 0.08 | 0.12 | scan |
-| Threshold dispersion after trim (e rms, 30 samples) | 40 max | 3.1 | | | trim |
-| Threshold dispersion before trim (e rms, reported) | | 56.3 | | | trim |
+| Static-trip dispersion after trim, codes picked on static trips (e rms, 30 samples) | 40 max | 3.1 | | | trim |
+| Static-trip dispersion at mid code (e rms, reported) | | 56.3 | | | trim |
 | Logic bench failures, output bits unknown after reset | 0 | 0, 0 | | | logic, reset |
 | Routed violations, worst setup and hold slack (ns) | 0, 0 min, 0 min | 0, 75.9, 0.095 | | | flow |
 
 The project's own rows hold too: 5 ke linearity (-0.6 / -2.1 / -1.9 %, and -2.7 to -3.9 % at ff_hot
 with 1.08 V), one `fired` edge for a chattering fire input, an injected peak within 1 % of the
 first injection's, 5 hits counted in all 10 mismatch samples at ff_hot, and the trim LSB between
-0.3 and 0.9 mV. The trimmed threshold spreads by 5.8 e rms at 0 C and 6.3 e rms at 70 C with the
-codes picked at 27 C (stretch rows). The core's own row in `signoff/core.toml` holds at 0.25 / 0.24 /
+0.3 and 0.9 mV. The trimmed static trips spread by 5.8 e rms at 0 C and 6.3 e rms at 70 C with the
+codes picked at 27 C (stretch rows). The trim rows are spreads of the discriminator's static trip
+(vth falling slowly with the fire latch held clear and no pulse), with each sample's code picked on
+its own static trip; they are not the spread of the threshold that hits see, which no bench
+measures (see S-curves). The core's own row in `signoff/core.toml` holds at 0.25 / 0.24 /
 0.25 mV.
 
 CPU times depend on how busy the machine is. In that run the train took up to 183 CPU-seconds, the
@@ -106,9 +109,17 @@ either with scipy, weighting each point by its binomial error.
 | charge | injected charge (e), threshold H mV above the baseline | rise | threshold (e) | H over the 50 % point | sigma (e) |
 | threshold | threshold (mV above the baseline), injected charge Q | fall | pulse height (mV) | 50 % point over Q | sigma over the gain |
 
-The 4.8 fF injector gives 29.96 e per mV of test step, so a charge scan can also be given in test
-steps (`--values-mv`). A scan file holds a point on each line (the value, the counts and the trials,
-or only the first two with `--trials`). For a scan drawn at 1200 e and 70 e,
+The benches inject with vtest_lo at 0.5 V and vtest_hi above it by the test step. Both levels must
+sit well inside the supply: the injector's level selector is an inverter supplied from the two
+levels, so it passes vtest_hi only well above the PMOS threshold and vtest_lo only well below vdd
+less the NMOS threshold, and levels near ground or near vdd do not put the step on the injection
+capacitor. At the nominal 4.8 fF the injector gives 29.96 e per mV of test step, so a charge scan
+can also be given in test steps (`--values-mv`). The MIM capacitance's process spread moves that
+scale (the kit's slow and fast capacitor models scale its area capacitance by 1.1 and 0.9), so a
+charge given in test steps, and a gain or ENC read from it, carries that spread.
+
+A scan file holds a point on each line (the value, the counts and the trials, or only the first two
+with `--trials`). For a scan drawn at 1200 e and 70 e,
 
     python3 calib/scurve.py tests/cases/scurves/charge_clean.txt --scan charge --threshold-mv 72
 
@@ -121,6 +132,11 @@ scatter far more than binomial counts around the best erf, and malformed input. 
 written with fixed seeds by the `generate.py` beside them. A coarse scan in steps of more than about
 one sigma can leave only 2 points in the transition and be refused even when it is clean, as the
 two there in 5 mV steps (1.19 sigma) are.
+
+A tester picks each pixel's trim code from S-curves of injected hits. A code picked on a static
+level, as the trim bench picks it, does not trim the threshold that hits see: a hit must drive the
+discriminator beyond its static trip to fire within the pulse, and that overdrive differs from
+pixel to pixel and grows with the code.
 
 ## Model
 
@@ -381,7 +397,7 @@ every configuration in `signoff/`:
 
 Before the corners count as closed, every block's shortest bench runs once at the five crossings of
 the specification's ranges that the locked corners leave out. CI does not start them. They end by
-rewriting `doc/crossings.md`, whose last run on the extracted core took about 33 CPU-minutes:
+rewriting `doc/crossings.md`, whose last run on the extracted core took about 21 CPU-minutes:
 
     make crossings
 

@@ -18,25 +18,25 @@ A ✗ marks a figure that misses a row holding at every corner. Stretch rows and
 
 | Figure | Limit | Unit | ss_hot | ff_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs | Worst |
 |---|---|---|---|---|---|---|---|---|
-| noise.enc_e | enc: at most 150<br>enc_typ: at most 90 (stretch; tt) | e rms | 77.51 | 71.31 | 86.47 | 72.16 | 62.4 | 86.47 at ff_hot_low |
+| noise.enc_e | enc: at most 150<br>enc_typ: at most 90 (stretch; tt) | e rms | 77.51 | 71.31 | 86.47 | 72.16 | 78.82 | 86.47 at ff_hot_low |
 | pulse.gain_uv_per_e | gain: at least 40 | uV/e | 51.9 | 62.85 | 54.18 | 61.38 | 55.12 | 51.9 at ss_hot |
 | train.count | function_tt: at least 20, at most 20 (tt)<br>count: at least 20, at most 20 | counts | 20 | 20 | 20 | 20 | 20 | 20 at ss_hot |
-| train.peak_dev_pct | pileup: at most 5 | % | 1.434 | 0.1636 | 1.325 | 0.4753 | 6.249 ✗ | 6.249 at ff_hot_wcs |
+| train.peak_dev_pct | pileup: at most 5 | % | 1.435 | 0.1617 | 1.325 | 0.4753 | 6.249 ✗ | 6.249 at ff_hot_wcs |
 | testmode.count_error | testmode: at least 0, at most 0 | counts | 0 | 0 | 0 | 0 | 0 | 0 at ss_hot |
 | trim.thr_after_e | thr_spread_after: at most 40 (sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1202 | 1201 | 1206 | 1202 | 1198 | not judged |
 | trim.thr_before_e | thr_spread_before: no limit (stretch; sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1307 | 1105 | 1256 | 1120 | 1271 | not judged |
 | loop.pm_deg | pm: at least 55 | deg | 96.08 | 93.89 | 97.67 | 94.34 | 92.39 | 92.39 at ff_hot_wcs |
 | loop.discharge_pm_deg | discharge_pm: at least 55 | deg | 68.03 | 57.6 | 57.56 | 58.19 | 71.42 | 57.56 at ff_hot_low |
 | loop.shaper_pm_deg | shaper_pm: at least 55 | deg | 101.8 | 87.49 | 74.79 | 91.2 | 98.36 | 74.79 at ff_hot_low |
-| testmode.testmode_peak_dev_pct | testmode_peak_dev_pct: at most 1 | % | 0.4275 | 0.1276 | 0.05281 | 0.1153 | 0.1465 | 0.4275 at ss_hot |
+| testmode.testmode_peak_dev_pct | testmode_peak_dev_pct: at most 1 | % | 0.4129 | 0.1055 | 0.04776 | 0.1173 | 0.1484 | 0.4129 at ss_hot |
 | trim.trim_lsb_mv | trim_lsb_mv: at least 0.3, at most 0.9 | mV | 0.7005 | 0.5588 | 0.6966 | 0.5698 | 0.7034 | 0.7034 at ff_hot_wcs |
-| pulse.linearity_err_pct | linearity_5ke: at least -5, at most 5<br>linearity_5ke_low_supply: at least -5, at most 5 (ff_hot) | % | -3.04 | -2.671 | -3.894 | -3.959 | 0.2091 | -3.959 at ss_cold_bcs |
+| pulse.linearity_err_pct | linearity_5ke: at least -5, at most 5<br>linearity_5ke_low_supply: at least -5, at most 5 (ff_hot) | % | -3.041 | -2.702 | -3.894 | -3.959 | 0.01206 | -3.959 at ss_cold_bcs |
 | trim.thr_after_0c_e | thr_spread_after_0c: at most 40 (stretch; sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1254 | 1201 | 1238 | 1202 | 1228 | not judged |
 | trim.thr_after_70c_e | thr_spread_after_70c: at most 40 (stretch; sigma of 30 mismatch samples, so one run gives the sample's own figure) | e rms | 1202 | 1206 | 1206 | 1194 | 1198 | not judged |
+| train.baseline_shift_mv | baseline_shift: at least -5, at most 5 | mV | -7.784 ✗ | -4.472 | -23.67 ✗ | -5.517 ✗ | -29.72 ✗ | -29.72 at ff_hot_wcs |
 | pulse.discharge_margin_ns | no row |  | 28.16 | 20.78 | 17.73 | 22.46 | 38.83 | no limit |
-| train.residue_mv | no row |  | 0.5112 | 1.007 | 1.25 | 0.4648 | 0.1875 | no limit |
+| train.residue_mv | no row |  | 0.5089 | 1.008 | 1.25 | 0.4636 | 0.1875 | no limit |
 | residue.residue_mv | no row |  | 0.4361 | 1.017 | 1.223 | 1.283 | 0.1996 | no limit |
-| train.baseline_shift_mv | no row |  | -7.784 | -4.472 | -23.67 | -5.519 | -29.72 | no limit |
 | residue.baseline_shift_mv | no row |  | -7.716 | -3.996 | -23.13 | -5.07 | -27.82 | no limit |
 
 ## Runs
@@ -45,17 +45,21 @@ Each cell is the CPU time that the bench printed (cpu_s), or shows that the run 
 
 | Bench | ss_hot | ff_cold_low | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| noise | 16 s | 17 s | 17 s | 25 s | 14 s |
-| pulse | 50 s | 50 s | 43 s | 57 s | 51 s |
-| loop | 21 s | 24 s | 20 s | 28 s | 25 s |
-| testmode | 66 s | 51 s | 66 s | 70 s | 64 s |
-| trim | 45 s | 36 s | 53 s | 45 s | 46 s |
-| train | 182 s | 163 s | 194 s | 196 s | 185 s |
-| residue | 13 s | 10 s | 13 s | 11 s | 9 s |
+| noise | 10 s | 13 s | 10 s | 13 s | 12 s |
+| pulse | 31 s | 32 s | 30 s | 29 s | 30 s |
+| loop | 14 s | 21 s | 16 s | 18 s | 14 s |
+| testmode | 46 s | 50 s | 44 s | 44 s | 44 s |
+| trim | 28 s | 31 s | 29 s | 28 s | 32 s |
+| train | 118 s | 111 s | 99 s | 117 s | 95 s |
+| residue | 8 s | 7 s | 7 s | 9 s | 7 s |
 
 Misses:
 
 - train.peak_dev_pct at ff_hot_wcs
+- train.baseline_shift_mv at ss_hot
+- train.baseline_shift_mv at ff_hot_low
+- train.baseline_shift_mv at ss_cold_bcs
+- train.baseline_shift_mv at ff_hot_wcs
 
 ## Source
 

@@ -41,7 +41,7 @@ amp's fast return into an undershoot. The latch clears once the pulse has ended 
 | vth | analog in | global threshold, shared by a column |
 | vref | analog in | CSA reference, 0.6 V |
 | vref_sh | analog in | shaper reference and rest level, 0.5 V |
-| vtest_lo, vtest_hi | analog in | injection levels, 30 e per mV of their difference |
+| vtest_lo, vtest_hi | analog in | injection levels, vtest_lo 0.5 V and vtest_hi above it by the step in the benches; 30 e per mV of their difference at the nominal 4.8 fF, moved by the MIM capacitance's process spread; levels near ground or vdd fail, as the level switch cannot pass a level near either rail |
 | code0 to code5 | digital in | trim code, static levels, code 32 at mid range |
 | rst | digital in | holds Cf reset and the fire latch clear, high for 2 us after power-up |
 | vb_load, vb_casp, vb_casn, vb_fol | bias in | CSA load, cascodes and follower lines |
@@ -92,8 +92,10 @@ Where a row holds at one corner alone, the other cells are empty. The last colum
 simulated: "extracted" is the extracted core with the schematic shaper, discriminator and trim DAC,
 "model" is the Verilog-A model with its parameters from block runs of that netlist, "RTL" is
 Icarus on `rtl/thalpix_logic.sv`, and "routed logic" is the block after the stock OpenROAD flow.
-The trim rows are the spread of 30 fixed-seed mismatch samples at tt, the mismatch count holds in
-10 samples at ff_hot, and the low-supply linearity holds at ff_hot with 1.08 V at 0 C and 70 C.
+The trim rows are the spread of the discriminator's static trips in 30 fixed-seed mismatch samples
+at tt, with each code picked on the sample's own static trip (see Threshold dispersion); the
+mismatch count holds in 10 samples at ff_hot, and the low-supply linearity holds at ff_hot with
+1.08 V at 0 C and 70 C.
 Stretch rows gate nothing.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
@@ -104,8 +106,8 @@ Stretch rows gate nothing.
 | count | 20 | counts | 20 | 20 | 20 | extracted |
 | pileup | at most 5 | % | 1.282 | 1.737 | 3.042 | extracted |
 | testmode | 0 | counts | 0 | 0 | 0 | extracted |
-| thr_spread_after | at most 40 | e rms | 3.123 |  |  | extracted |
-| thr_spread_before (stretch) | reported | e rms | 56.31 |  |  | extracted |
+| thr_spread_after (static trips) | at most 40 | e rms | 3.123 |  |  | extracted |
+| thr_spread_before (stretch; static trips) | reported | e rms | 56.31 |  |  | extracted |
 | pm | at least 55 | deg | 92.79 | 93.26 | 93.58 | extracted |
 | discharge_pm | at least 55 | deg | 64.32 | 71.26 | 58.8 | extracted |
 | shaper_pm | at least 55 | deg | 99.73 | 86.49 | 75.91 | extracted |
@@ -128,8 +130,8 @@ Stretch rows gate nothing.
 | linearity_5ke_low_supply | -5 to 5 | % |  |  | -3.894 to -2.671 | extracted |
 | count_mismatch | 5 | counts |  |  | 5 to 5 | extracted |
 | count_125ns_corners (stretch) | 20 | counts |  | 14 | 20 | extracted |
-| thr_spread_after_0c (stretch) | at most 40 | e rms | 5.812 |  |  | extracted |
-| thr_spread_after_70c (stretch) | at most 40 | e rms | 6.328 |  |  | extracted |
+| thr_spread_after_0c (stretch; static trips) | at most 40 | e rms | 5.812 |  |  | extracted |
+| thr_spread_after_70c (stretch; static trips) | at most 40 | e rms | 6.328 |  |  | extracted |
 
 Seven rows came after that run, with the range and rate benches. Their figures come from the
 benches' own runs at each corner (`signoff sim signoff/thalpix.toml range` on commit b0bbeab, and
@@ -179,12 +181,18 @@ load 38.7 e. The shaper's input resistor R1 and the Krummenacher's reference dev
 
 ### Threshold dispersion
 
-![Threshold before and after trim](plots/threshold_dispersion.png)
+![Static trips before and after trim](plots/threshold_dispersion.png)
 
-The thresholds of the 30 fixed-seed mismatch samples of the trim bench at tt, in the same run. At
-mid code they spread by 56.3 e rms. Each sample's code is picked from its own threshold scan, and
-after trim the spread is 3.1 e rms, with an LSB between 0.572 and 0.695 mV. With the same codes and
-the same mismatch, the spread is 5.8 e rms at 0 C and 6.3 e rms at 70 C, taken at the 27 C gain.
+The static trips of the 30 fixed-seed mismatch samples of the trim bench at tt, in the same run: the
+level at which the discriminator trips as vth falls slowly with the fire latch held clear and no
+pulse on sh. At mid code they spread by 56.3 e rms. Each sample's code is picked on its own static
+trip, and after trim the static trips spread by 3.1 e rms, with an LSB between 0.572 and 0.695 mV.
+With the same codes and the same mismatch, they spread by 5.8 e rms at 0 C and 6.3 e rms at 70 C,
+taken at the 27 C gain. These figures are not the spread of the threshold that hits see, which no
+bench measures. A hit must drive the discriminator beyond its static trip to fire within the pulse,
+and that overdrive differs from pixel to pixel and grows with the code, so codes picked on static
+trips do not trim the hits' threshold. A tester picks each pixel's code from S-curves of injected
+hits.
 
 ### S-curve
 
