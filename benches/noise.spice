@@ -30,7 +30,6 @@ meas tran rest find v(sh) at=0.29u
 * taken before the discharge starts, as in the pulse bench, where the discharge starts after the peak.
 meas tran discharge_time when v(dis_ctl)=0.6 rise=1 from=0.3u
 meas tran peak max v(sh) from=0.3u to=$&discharge_time
-meas tran peak_time max_at v(sh) from=0.3u to=$&discharge_time
 let gain_uv_per_e = 1e6 * (peak - rest) / 2400
 let gain_v_per_e = (peak - rest) / 2400
 

@@ -244,7 +244,7 @@ drawn-channel work, in the shared design review).
      - ``tests/test_scurve.py`` (``tests/cases/scurves/``)
    * - D7
      - With the shaper's reset open, the noise bench's peak window spanned the discharge's swing:
-       ENC 62.4 instead of 78.8 e at the ff_hot_wcs crossing.
+       ENC 62.4 instead of 78.8 e at the ff_hot_wcs crossing (extracted core).
      - major
      - The peak is taken before the discharge starts.
      - noise bench, ``doc/crossings.md``
